@@ -1,0 +1,26 @@
+# PRIMITIVE CATALOGUE
+# Each entry is {cell generator params}.
+
+set rfc_catalogue {
+    {nfet_2x1            mos_array {device nfet_01v8 w 2 l 0.15 fingers 1 multiplier 1 dummies 0 ring none}}
+    {nfet_2x2_d1         mos_array {device nfet_01v8 w 2 l 0.15 fingers 2 multiplier 1 dummies 1 ring none}}
+    {nfet_2x4_d1         mos_array {device nfet_01v8 w 2 l 0.15 fingers 4 multiplier 1 dummies 1 ring none}}
+    {nfet_2x6_d2         mos_array {device nfet_01v8 w 2 l 0.15 fingers 6 multiplier 1 dummies 2 ring none}}
+    {pfet_2x1            mos_array {device pfet_01v8 w 2 l 0.15 fingers 1 multiplier 1 dummies 0 ring none}}
+    {pfet_2x2_d1         mos_array {device pfet_01v8 w 2 l 0.15 fingers 2 multiplier 1 dummies 1 ring none}}
+    {pfet_2x4_d1         mos_array {device pfet_01v8 w 2 l 0.15 fingers 4 multiplier 1 dummies 1 ring none}}
+    {pfet_2x6_d2         mos_array {device pfet_01v8 w 2 l 0.15 fingers 6 multiplier 1 dummies 2 ring none}}
+    {nfet_2x4_d1_ptap    mos_array {device nfet_01v8 w 2 l 0.15 fingers 4 multiplier 1 dummies 1 ring ptap}}
+    {pfet_2x4_d1_nwell   mos_array {device pfet_01v8 w 2 l 0.15 fingers 4 multiplier 1 dummies 1 ring nwell}}
+    {nfet_2x4m2_d1       mos_array {device nfet_01v8 w 2 l 0.15 fingers 4 multiplier 2 dummies 1 ring none}}
+    {pfet_2x4m2_d1       mos_array {device pfet_01v8 w 2 l 0.15 fingers 4 multiplier 2 dummies 1 ring none}}
+    {nfet_2x4_l1_d1      mos_array {device nfet_01v8 w 2 l 1 fingers 4 multiplier 1 dummies 1 ring none}}
+    {pfet_2x4_l1_d1      mos_array {device pfet_01v8 w 2 l 1 fingers 4 multiplier 1 dummies 1 ring none}}
+    {ptap_ring_10x5      ring_cell {ring ptap width 10 height 5}}
+    {nwell_ring_10x5     ring_cell {ring nwell width 10 height 5}}
+}
+
+# LNA input-device units, repeated by the LNA slices
+lappend rfc_catalogue \
+    {lna_unit_nfet       mos_array {device nfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring ptap}} \
+    {lna_unit_pfet       mos_array {device pfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring nwell}}

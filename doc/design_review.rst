@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan of the LNA, its sequencer and the charge pump was examined before
+any design work began. The review worked from the requirements and the plan
+alone, by reading and hand calculation, and findings raised by more than one
+reviewer are merged into one row. Rows R1 to R9 come from that review. R10 was
+found afterwards on the schematic of the corrected plan, and R11 is a case
+from a second review.
+
+Nothing of the LNA, the sequencer or the charge pump is built yet, so none of
+the tests or runs named in rows R1 to R11 has been run. R12 was found on the
+first primitives, the MOS finger array and the rings, in the signoff run of
+``signoff/primitives.toml`` (bench ``array``) of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 31 18
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - An off slice pulled its Mp gate to vdd while RB still tied that gate
+       to pb. Each off slice then pushed about 150 to 180 uA into pb, and
+       only the replica sink (20 to 100 uA) pulls pb down. In LG2 pb rose to
+       1.1 to 1.55 V and slice 0 was starved. The 2 : 1 : 0.5 current
+       proportion broke, and the LG step rows, which have only a lower
+       limit, would still have passed.
+     - high
+     - A slice is switched off by a pfet header in the source of Mp
+       (bypassed to vss by Cb) and by a switch that pulls the gate of Mc to
+       vss. The gate of Mp stays on pb through RB in every mode.
+     - op bench, stretch rows lg1_current_ratio (0.45 to 0.55) and
+       lg2_current_ratio (0.2 to 0.3). Not run yet.
+   * - R2
+     - The wake budget counted only the RB Cp time constant. After a long
+       sleep pb and every Mp gate sit at vdd, and 2.4 to 3.7 pC has to leave
+       through the replica sink. At 20 uA this alone takes 120 to 185 ns,
+       which put the HG wake at 220 to 320 ns against a limit of 200 ns.
+     - high
+     - I_rep is raised to 64 uA and pb has no decoupling capacitor of its
+       own, since RB and Cp filter it. Because the headers and not the gates
+       switch the slices, the Cp charge moves during the bias wait. The wake
+       budget counts charge over current.
+     - wake bench, row wake, at every corner, starting from the power-down
+       DC state with wake 1 ps after a clock edge. Not run yet.
+   * - R3
+     - With RF near 404 ohm for a 17 dB gain, the NF at 85 C came to 4.4 to
+       4.9 dB before any layout. The RF share of a matched stage is
+       4 Rs/RF rather than Rs/RF, and at 85 C the circuit noise is at 358 K
+       while the source stays at 290 K (a factor of 1.235).
+     - high
+     - The gain target is 19 dB (RF about 500 ohm). The NF budget is kept
+       as shares of F - 1 at 85 C. gmn + gmp reaches about 56 mS at 3.2 mA
+       by widening the input devices at fixed current.
+     - Sizing report with the F - 1 shares and its cross-check against
+       ngspice noise parameters. noise bench, row nf, at every corner. Not
+       run yet.
+   * - R4
+     - One res_high_po_0p35 segment is above 1 kohm, so RF cannot be a
+       series string. At the low resistor corner RF falls by about 15 % and
+       the matched gain (RF/Rs - 1) by about 1.5 dB, which left the 17 dB
+       design near 14.2 dB at R low against ss. A fault that halves the
+       segment count of a string would double RF and raise the gain.
+     - medium
+     - RF is built from parallel segments, the gain budget holds 1.5 dB for
+       R low, and the fault patch doubles the parallel count. An estimate of
+       32 % drop for short segments did not hold. ngspice on the model gives
+       13.7 % at 0.5 um and 14.5 % at 5 um (ll against tt, 27 C).
+     - Crossings run (R low against ss) on the schematic and after layout.
+       Fault entry rf_halved. Not run yet.
+   * - R5
+     - Halving the input fingers halves gm and doubles the output
+       resistance, and Rin rises by only about 1/gm (to 70 to 90 ohm). S11
+       stays near -10.5 dB at tt, and the s11 fault entry is caught only if
+       some corner crosses the limit.
+     - medium
+     - The patch is run on the schematic at every corner during sizing. If
+       no corner fails, the entry is kept and listed as a miss with its
+       figures. The match is not weakened to expose it. The nf entry for the
+       same fault does not depend on this.
+     - Both input_fingers_halved fault entries, first on the schematic. Not
+       run yet.
+   * - R6
+     - Switching slices alone puts LG1 only 1.8 to 4.2 dB and LG2 5 to
+       9.8 dB below HG, because the feedback sets the gain through RF and
+       not through gm.
+     - medium
+     - LG1 and LG2 also switch extra parallel RF segments in, through switch
+       slices that are off in HG. They are sized for steps of 7 and 12 dB on
+       RF/Rs - 1.
+     - ac bench in LG1 and LG2, rows lg1_step and lg2_step. Not run yet.
+   * - R7
+     - A wake pulse shorter than one clock raised bias_en directly, but the
+       synchroniser never saw it. The state machine stayed in power-down
+       with the bias on, drawing about 100 uA against the 2 uA limit.
+     - medium
+     - bias_en is the OR of wake and a hold bit that the state machine owns.
+       A pulse that the synchroniser misses then leaves the bias off.
+     - Icarus testbench of the sequencer with a sub-cycle wake pulse, a wake
+       during shutdown, reset in mid-sequence and every mode change. Not run
+       yet.
+   * - R8
+     - The ideal-bias runs already spread the supply current from 2.8 to
+       3.6 mA before any bias branch was counted. This left 5 % to the 4 mA
+       limit at the worst corner.
+     - medium
+     - Budget per branch: core 3.2 mA within 8 %, replica 64 uA, vcas stack
+       30 uA, ibias 20 uA. The PMOS replica is held at the VSD of Mp. The
+       cascode first proposed for this is replaced by the options of R10.
+     - op bench, row idd, at every corner. Not run yet.
+   * - R9
+     - Over the 0.3 to 1.5 V output range of the charge pump, only 0.3 V is
+       left at each end for a cascode, a source and a switch. A one-sided
+       buffer cannot follow across that range, and the UP/DOWN mismatch near
+       the ends reached tens of percent.
+     - medium
+     - Wide-swing cascodes, a rail-to-rail buffer, and the range row over
+       0.4 to 1.4 V.
+     - dc bench sweep, row mismatch_range. Not run yet.
+   * - R10
+     - A plain diode replica for pb at L = 0.15 um sits at a VSD of about
+       0.7 V while Mp sits near 0.95 V. Channel-length modulation took the
+       supply current of the 3.2 mA design to 3.95 mA at tt and 4.8 mA at
+       ff 85 C, past the 4 mA limit. A cascode cannot help a diode replica,
+       because the diode connection pins its drain at VSG.
+     - high
+     - The sizing chooses and proves one of three options. Mp at
+       L = 0.3 um (3.48 to 3.60 mA over four corners, with NF and S11 to win
+       back), a replica slice held at the core VSD by a DC loop, or a
+       current-source header.
+     - op bench, row idd, at every corner. Sizing report with the current
+       at every corner. Not run yet.
+   * - R11
+     - settle_ns compares the tone with its own final amplitude, so the wake
+       row passes when the LNA never reaches its HG gain or is still
+       drifting. With every slice left off, or only slice 0 on, the tone
+       still reaches rf_out through RF and its amplitude soon stops
+       changing. A replica DC loop with a slow gain error of
+       3 dB x exp(-t/1 us) moves only 0.5 dB between 200 ns and the end of a
+       400 ns CI transient, yet its gain is within 1 dB only after 1.1 us.
+       The ac, noise and op benches use static enables and see neither.
+     - high
+     - Written into the description of the wake bench. settle_ns is
+       measured against the HG gain from .ac at the same corner and on the
+       same netlist. The bench fails if the tone at the end of the run is
+       not within 1 dB of that gain.
+     - wake bench, row wake, once the bench is built. Not run yet.
+   * - R12
+     - With resistance extraction ("rc"), Magic puts its diffusion contact
+       resistance (185 ohm per ndc cut, 585 ohm per pdc cut) in series with
+       every finger of a MOS array, on top of the kit model. The 8-finger
+       LNA units then read 3.8 to 6.8 % less drain current than the kit
+       devices at VGS = VDS = 0.9 V, against the 2 % of array_current.
+     - medium
+     - None yet. The arrays are signed off with "c", which holds the
+       extracted devices, sizes and diffusion areas against the kit. Two
+       contact columns per source and drain would about halve the drop, at
+       the cost of drain capacitance, and are left for the LNA sizing.
+     - array bench with parasitics "rc", run once on 2026-12-22 (not in CI).
+
+Corrected figures
+-----------------
+
+Two figures were corrected in the review, and the plan now uses them. A
+2/0.15 gate finger has about 165 ohm once its contacts are counted, which is
+still under 0.1 dB of NF with 100 fingers. cap_mim_m3_1 gives 2.0 fF/um2, and
+1.78 fF/um2 at the low capacitor corner.
+
+Open items
+----------
+
+The CI time budget holds only if one extracted transient takes about a
+minute, and the first extracted LNA runs will show whether it does. S11 with
+a Cin of 10 pF over all corners was not settled by hand.

@@ -1,0 +1,127 @@
+# PARAMETER CHECKS
+# Each generator names its keys here. A dict is checked in full before anything is
+# drawn, and a bad one stops the build with a message that names the key.
+
+namespace eval rfc {
+    variable keys
+    array set keys {
+        mos_array {device w l fingers multiplier dummies ring}
+        ring_cell {ring width height}
+    }
+    variable optional_keys
+    array set optional_keys {
+        mos_array {process}
+        ring_cell {process}
+    }
+    variable devices
+    array set devices {
+        mos_array {nfet_01v8 pfet_01v8}
+    }
+    variable ring_types {none ptap nwell}
+    variable process sky130A
+}
+
+proc rfc::fail {generator key message} {
+    return -code error -errorcode [list RFC PARAM $key] "$generator: key '$key': $message"
+}
+
+proc rfc::is_number {v} {
+    return [string is double -strict $v]
+}
+
+proc rfc::is_count {v} {
+    return [expr {[string is integer -strict $v] && $v >= 0}]
+}
+
+proc rfc::check_keys {generator params} {
+    variable keys
+    variable optional_keys
+    if {[catch {dict size $params}]} {
+        fail $generator (dict) "not a key-value list: $params"
+    }
+    foreach key $keys($generator) {
+        if {![dict exists $params $key]} {
+            fail $generator $key "missing"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys($generator) && $key ni $optional_keys($generator)} {
+            fail $generator $key "unknown key"
+        }
+    }
+    set process sky130A
+    if {[dict exists $params process]} {
+        set process [dict get $params process]
+    }
+    if {$process ne $rfc::process} {
+        fail $generator process "process $process is not supported, only $rfc::process"
+    }
+}
+
+proc rfc::check_on_grain {generator key value} {
+    if {![is_number $value]} {
+        fail $generator $key "'$value' is not a number"
+    }
+    if {[catch {iu $value}]} {
+        fail $generator $key "$value um is off the $rfc::grain um grain"
+    }
+}
+
+proc rfc::check_mos_array {params} {
+    variable devices
+    variable device_min
+    variable ring_types
+    set g mos_array
+    check_keys $g $params
+
+    set device [dict get $params device]
+    if {$device ni $devices($g)} {
+        fail $g device "unknown device '$device', expected one of $devices($g)"
+    }
+    lassign $device_min($device) wmin lmin
+    foreach {key min} [list w $wmin l $lmin] {
+        set value [dict get $params $key]
+        check_on_grain $g $key $value
+        if {$value < $min - 1e-9} {
+            fail $g $key "$value um is below the $device minimum of $min um"
+        }
+    }
+    foreach key {fingers multiplier} {
+        set value [dict get $params $key]
+        if {![is_count $value] || $value < 1} {
+            fail $g $key "'$value' is not a positive integer"
+        }
+    }
+    set value [dict get $params dummies]
+    if {![is_count $value]} {
+        fail $g dummies "'$value' is not a whole number"
+    }
+    set ring [dict get $params ring]
+    if {$ring ni $ring_types} {
+        fail $g ring "unknown ring type '$ring', expected one of $ring_types"
+    }
+    # the ring of a MOS array is its body tie, so it must be of the body's type
+    if {$device eq "nfet_01v8" && $ring eq "nwell"} {
+        fail $g ring "an nwell ring cannot tie the body of an nfet_01v8 array; use ptap"
+    }
+    if {$device eq "pfet_01v8" && $ring eq "ptap"} {
+        fail $g ring "a ptap ring cannot tie the body of a pfet_01v8 array; use nwell"
+    }
+}
+
+proc rfc::check_ring_cell {params} {
+    variable ring_types
+    set g ring_cell
+    check_keys $g $params
+    set ring [dict get $params ring]
+    if {$ring ni {ptap nwell}} {
+        fail $g ring "unknown ring type '$ring', expected ptap or nwell"
+    }
+    foreach key {width height} {
+        set value [dict get $params $key]
+        check_on_grain $g $key $value
+        if {$value < 1.0} {
+            fail $g $key "$value um is below the 1 um inner size of a ring"
+        }
+    }
+}

@@ -1,0 +1,117 @@
+# SKY130 RULE VALUES
+# Values in um from the sky130 design rules, keyed by rule name. The generators
+# work in Magic internal units of 0.005 um, so every value here is a multiple of it.
+
+namespace eval rfc {
+    variable rule
+    array set rule {
+        poly.1a     0.15
+        poly.2      0.21
+        poly.4      0.075
+        poly.5      0.055
+        poly.7      0.25
+        poly.8      0.13
+        difftap.1   0.15
+        difftap.3   0.27
+        difftap.8   0.18
+        difftap.9   0.34
+        difftap.10  0.18
+        difftap.11  0.13
+        nwell.1     0.84
+        licon.1     0.17
+        licon.2     0.17
+        licon.5a    0.04
+        licon.5c    0.06
+        licon.7     0.12
+        licon.8     0.05
+        licon.8a    0.08
+        licon.11    0.055
+        licon.14    0.19
+        li.1        0.17
+        li.3        0.17
+        li.5        0.08
+        ct.1        0.17
+        ct.2        0.19
+        m1.1        0.14
+        m1.2        0.14
+        m1.4        0.03
+        m1.5        0.06
+        via.1a      0.15
+        via.2       0.17
+        via.4a      0.055
+        via.5a      0.085
+        m2.1        0.14
+        m2.2        0.14
+        m2.4        0.055
+        m2.5        0.085
+    }
+
+    # device minimums (width, length) of the 1.8 V devices
+    variable device_min
+    array set device_min {
+        nfet_01v8   {0.42 0.15}
+        pfet_01v8   {0.42 0.15}
+    }
+
+    # sky130hd routing tracks: pitch and offset per layer
+    variable track
+    array set track {
+        met1 {0.34 0.17}
+        met2 {0.46 0.23}
+        met3 {0.68 0.34}
+        met4 {0.92 0.46}
+    }
+
+    # tap contact pitch along a ring, centre to centre
+    variable ring_pitch 0.40
+
+    # clearance between a cell's layout and the inner edge of a ring's tap
+    variable ring_clearance 0.30
+
+    variable grain 0.005
+}
+
+proc rfc::r {name} {
+    variable rule
+    if {![info exists rule($name)]} {
+        error "rules.tcl: no rule named $name"
+    }
+    return $rule($name)
+}
+
+# um to internal units, and back
+proc rfc::iu {um} {
+    variable grain
+    set n [expr {$um / $grain}]
+    set k [expr {round($n)}]
+    if {abs($n - $k) > 1e-6} {
+        error "rules.tcl: $um um is off the $grain um grain"
+    }
+    return $k
+}
+
+proc rfc::um {internal} {
+    variable grain
+    return [expr {$internal * $grain}]
+}
+
+# the first track of LAYER at or above (dir 1) or at or below (dir -1) internal coordinate c
+proc rfc::track_snap {layer c dir} {
+    variable track
+    lassign $track($layer) pitch offset
+    set p [iu $pitch]
+    set o [iu $offset]
+    set k [expr {($c - $o) / double($p)}]
+    if {$dir > 0} {
+        set k [expr {int(ceil($k - 1e-9))}]
+    } else {
+        set k [expr {int(floor($k + 1e-9))}]
+    }
+    return [expr {$o + $k * $p}]
+}
+
+proc rfc::on_track {layer c} {
+    variable track
+    lassign $track($layer) pitch offset
+    return [expr {(($c - [iu $offset]) % [iu $pitch]) == 0}]
+}

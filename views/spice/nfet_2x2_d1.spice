@@ -1,0 +1,6 @@
+.subckt nfet_2x2_d1 d g s b
+XM1 b b s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM2 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM3 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM4 b b s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends

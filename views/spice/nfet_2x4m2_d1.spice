@@ -1,0 +1,12 @@
+.subckt nfet_2x4m2_d1 d g s b
+XM1 b b s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM2 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM3 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM4 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM5 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM6 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM7 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM8 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM9 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XM10 b b s b sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends

@@ -1,0 +1,2 @@
+.subckt nwell_ring_10x5 b
+.ends

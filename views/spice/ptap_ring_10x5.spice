@@ -1,0 +1,2 @@
+.subckt ptap_ring_10x5 b
+.ends

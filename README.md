@@ -1,0 +1,35 @@
+# orrery-rfcells
+
+orrery-rfcells is a library of SKY130 1.8 V analog and RF layout primitives, drawn by Magic Tcl generators: MOS finger arrays, p-tap and n-well rings, and (as they are built) common-centroid pairs, cascode mirrors, binary switch slices, poly-resistor strings and MiM arrays. The radio blocks built from them follow, first a duty-cycled 0.8 to 1.0 GHz resistive-feedback LNA and then the LO synthesizer's charge pump.
+
+Every cell has four views, committed under views/: a Magic layout (.mag), a SPICE subcircuit with kit device names, a LEF abstract and an xschem symbol. GDS is built from the .mag and never committed.
+
+## Set-up
+
+On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayout, ngspice, the sky130A PDK under `$PDK_ROOT`) and the `signoff` command:
+
+    git clone <this repository> main && cp -r <shared> shared
+    cd main && bash .ci/run
+
+`.ci/run` installs what the tests use and then runs `make test`.
+
+## Building
+
+| Command | What it does |
+|---|---|
+| `make` | draws every catalogue cell into build/ (mag, spice, lef, sym) and writes build/gds/CELL.gds |
+| `make views` | copies the built views over views/, to be committed after a generator change |
+| `make tests` | the project's own tests (tests/run), last line "N passed, N failed" |
+| `make test` | `make`, the tests, then `signoff run signoff/primitives.toml` |
+
+The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
+
+The limits and the pending list are locked. signoff/*.limits.toml are copies of the locked files, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+
+## Reading signoff/pending
+
+signoff/pending lists what is not met or not built yet, one row each: a key and the reason. The key is `NAME:CHECK` or `NAME:CHECK:ITEM` for a signoff item (for example `primitives:spec:mirror_ratio`, a bench still to be written), or `open:PART:ITEM` for a part of the plan not built yet. A reason that starts with `tool:` marks an item that the signoff command itself can't judge, with the project's own stand-in check named. The list is printed at the end of every CI run, and no release is cut while it holds a row.
