@@ -28,6 +28,17 @@ proc rfc::spice_text {name info} {
     return $text
 }
 
+# Without spice_sym_def, xschem writes an empty .subckt for a symbol that has no
+# schematic beside it, and that empty definition shadows the cell. The include is
+# resolved when the netlist is written: the symbol's file is looked up among those
+# the schematic placed, and the SPICE view is taken from ../spice beside it, so the
+# schematic may sit anywhere. Inside xschem's @ tokens a name cannot be joined to a
+# suffix, so the cell name is written out.
+proc rfc::spice_include {name} {
+    set sym "\[lindex \[lsearch -inline -index 1 -regexp \[xschem symbols\] (^|/)$name.sym\$\] 1\]"
+    return ".include \[file normalize \[file dirname \[abs_sym_path $sym\]\]/../spice/$name.spice\]"
+}
+
 # Pins stack down the left side for inputs and the right side for the rest.
 proc rfc::symbol_text {name info} {
     set ports [dict get $info ports]
@@ -44,7 +55,8 @@ proc rfc::symbol_text {name info} {
     set height [expr {20 * $rows + 20}]
     set text "v {xschem version=3.4.5 file_version=1.2}\n"
     append text "G {}\n"
-    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n"
+    append text "spice_sym_def=\"tcleval([spice_include $name])\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
     append text "L 4 -60 -20 60 -20 {}\nL 4 -60 [expr {$height - 20}] 60 [expr {$height - 20}] {}\n"
     append text "L 4 -60 -20 -60 [expr {$height - 20}] {}\nL 4 60 -20 60 [expr {$height - 20}] {}\n"

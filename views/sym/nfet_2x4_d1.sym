@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path [lindex [lsearch -inline -index 1 -regexp [xschem symbols] (^|/)nfet_2x4_d1.sym$] 1]]]/../spice/nfet_2x4_d1.spice])"
 }
 V {}
 S {}

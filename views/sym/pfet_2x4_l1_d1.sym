@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path [lindex [lsearch -inline -index 1 -regexp [xschem symbols] (^|/)pfet_2x4_l1_d1.sym$] 1]]]/../spice/pfet_2x4_l1_d1.spice])"
 }
 V {}
 S {}

@@ -4,6 +4,8 @@ orrery-rfcells is a library of SKY130 1.8 V analog and RF layout primitives, dra
 
 Every cell has four views, committed under views/: a Magic layout (.mag), a SPICE subcircuit with kit device names, a LEF abstract and an xschem symbol. GDS is built from the .mag and never committed.
 
+To place a cell in an xschem schematic, add views/sym to `XSCHEM_LIBRARY_PATH` (or place the symbol by its path). Each symbol's `spice_sym_def` includes the cell's own SPICE view from views/spice when the netlist is written, so a netlisted schematic holds the cell's devices and not an empty subcircuit.
+
 ## Set-up
 
 On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayout, ngspice, the sky130A PDK under `$PDK_ROOT`) and the `signoff` command:
