@@ -1,7 +1,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 
-.PHONY: all views gds test tests check signoff clean
+.PHONY: all views gds test tests check-layout signoff clean
 
 all: build/.views gds
 
@@ -25,10 +25,23 @@ views: build/.views
 tests:
 	tests/run
 
+# Ring closure and tap pitch, then pins on the routing grid. Magic exits 0 after a
+# script error, so each check must also print its count line with no failure.
+check-layout: build/.views
+	@for check in ring grid; do \
+		$(MAGIC) lib/checks/$$check.tcl </dev/null >build/check-$$check.out 2>&1; \
+		status=$$?; \
+		grep "^$$check: " build/check-$$check.out; \
+		if [ $$status -ne 0 ] || ! grep -q "^$$check: [1-9][0-9]* cells checked, 0 failed$$" build/check-$$check.out; then \
+			tail -n 5 build/check-$$check.out; \
+			exit 1; \
+		fi; \
+	done
+
 signoff: all
 	signoff run signoff/primitives.toml
 
-test: all tests signoff
+test: all tests check-layout signoff
 
 clean:
 	rm -rf build

@@ -11,7 +11,12 @@ from a second review.
 Nothing of the LNA, the sequencer or the charge pump is built yet, so none of
 the tests or runs named in rows R1 to R11 has been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
-``signoff/primitives.toml`` (bench ``array``) of 2026-12-22.
+``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
+measured on the LNA input devices drawn by ``mos_array`` and extracted by
+``signoff extract``, in a current-reuse stage with RF 500 ohm, Cin 15 pF,
+Cp 5 pF, RB 5 kohm, pb fixed at 0.85 V and a 100 fF load, at tt and 27 C.
+R16 was found by the pin-grid check (``make check-layout``) on its first run
+over the catalogue.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +166,57 @@ first primitives, the MOS finger array and the rings, in the signoff run of
        contact columns per source and drain would about halve the drop, at
        the cost of drain capacitance, and are left for the LNA sizing.
      - array bench with parasitics "rc", run once on 2026-12-22 (not in CI).
+   * - R13
+     - CI time. A 300 ns transient of the two input devices alone took 4 to
+       7 s on the schematic, 17 s extracted with "c", 64 s with "rc" at a
+       50 ps step limit and 122 s at 20 ps, on one ngspice thread. The whole
+       LNA with "rc" is about twice that, so a wake bench and a two-level
+       IIP3 bench at eleven corners come to about 50 minutes of one core,
+       against a 60 minute CI on 2 cores that also holds the primitives and
+       the charge pump.
+     - high
+     - Transients use a 50 ps step limit (the output swing agreed with
+       20 ps within 0.1 %). The wake run ends at 300 ns, and IIP3 starts
+       from the operating point with at most 30 ns of settling before its
+       100 ns window. Each transient bench prints its own ngspice time.
+     - CI wall time at each landing and the bench times in the run logs.
+       Not run yet.
+   * - R14
+     - Extraction costs gain and current. Against the schematic (5.03 mA,
+       12.69 dB), "c" gave 4.84 mA and 12.38 dB and "rc" 4.26 mA and
+       12.02 dB. About 15 % of the current is lost at a fixed pb, because
+       Magic puts its licon resistance (585 ohm per p+ cut) in the source of
+       Mp, which a fixed pb does not see.
+     - high
+     - pb comes from a replica built from the same unit cells as Mp and
+       drawn in the same array, so both carry the same contact resistance
+       per finger. The sizing holds 1 dB of gain and 0.3 dB of NF for
+       extraction.
+     - op and ac rows after extraction at every corner, and the sizing
+       report's extraction allowance. Not run yet.
+   * - R15
+     - Gate feed. In one row of 120 fingers the gate bus is a single
+       0.32 um met2 strap about 250 um long. Its extracted resistance from
+       the gate pin to all gates in parallel is 5.1 ohm, against about
+       0.8 ohm of finger and contact resistance by hand, which adds about
+       0.4 dB of NF in series with a 50 ohm source.
+     - medium
+     - The LNA input devices are arrays of the 8-finger unit cells in
+       several rows, fed by a wide gate trunk, so that the extracted gate
+       feed stays under 1 ohm. The sizing's gate-resistance share counts the
+       feed as drawn.
+     - noise row after extraction, and the sizing report's gate-resistance
+       share. Not run yet.
+   * - R16
+     - On every MOS array without a ring, the body pin b was labelled on
+       the via stack of the met3 strap that joins the two tap columns.
+       Magic saves such a label on via1, so the pin had no single routing
+       layer. Its centre was on the met1 grid but not on the met2 grid.
+     - medium
+     - The via stack of the strap sits one met1 track above the body pin,
+       and the pin's label lies on met1 alone.
+     - pin-grid check in ``make check-layout``, on every catalogue cell at
+       every landing.
 
 Corrected figures
 -----------------

@@ -161,15 +161,15 @@ rect 24 612 596 680
 rect 112 532 164 538
 rect 112 474 164 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 115 425 161 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 115 49 121 425
 rect 155 49 161 425
@@ -196,17 +196,17 @@ rect 373 37 419 49
 rect 459 425 505 437
 rect 459 49 465 425
 rect 499 49 505 425
-rect 691 203 697 437
-rect 688 196 697 203
-rect 731 203 737 437
-rect 731 196 740 203
-rect 688 137 697 144
+rect 691 271 697 437
+rect 688 264 697 271
+rect 731 271 737 437
+rect 731 264 740 271
+rect 688 205 697 212
 rect 370 -6 422 0
 rect 370 -64 422 -58
 rect 459 -136 505 49
-rect 691 37 697 137
-rect 731 137 740 144
-rect 731 37 737 137
+rect 691 37 697 205
+rect 731 205 740 212
+rect 731 37 737 205
 rect 691 25 737 37
 rect 24 -204 596 -136
 << via1 >>
@@ -215,9 +215,9 @@ rect 112 489 121 523
 rect 121 489 155 523
 rect 155 489 164 523
 rect 112 480 164 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
 rect 284 523 336 532
 rect 284 489 293 523
 rect 293 489 327 523
@@ -233,9 +233,9 @@ rect 456 489 465 523
 rect 465 489 499 523
 rect 499 489 508 523
 rect 456 480 508 489
-rect 688 144 697 196
-rect 697 144 731 196
-rect 731 144 740 196
+rect 688 212 697 264
+rect 697 212 731 264
+rect 731 212 740 264
 rect 370 -15 422 -6
 rect 370 -49 379 -15
 rect 379 -49 413 -15
@@ -246,38 +246,38 @@ rect 112 532 508 538
 rect 164 480 284 532
 rect 336 480 456 532
 rect 112 474 508 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 112 0 164 474
 rect 456 0 508 474
-rect 684 198 744 216
-rect 684 142 686 198
-rect 742 142 744 198
-rect 684 124 744 142
+rect 684 266 744 284
+rect 684 210 686 266
+rect 742 210 744 266
+rect 684 192 744 210
 rect 112 -6 508 0
 rect 112 -58 198 -6
 rect 250 -58 370 -6
 rect 422 -58 508 -6
 rect 112 -64 508 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 686 196 742 198
-rect 686 144 688 196
-rect 688 144 740 196
-rect 740 144 742 196
-rect 686 142 742 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 686 264 742 266
+rect 686 212 688 264
+rect 688 212 740 264
+rect 740 212 742 264
+rect 686 210 742 212
 << metal3 >>
-rect -135 198 747 203
-rect -135 142 -130 198
-rect -74 142 686 198
-rect 742 142 747 198
-rect -135 137 747 142
+rect -135 266 747 271
+rect -135 210 -130 266
+rect -74 210 686 266
+rect 742 210 747 266
+rect -135 205 747 210
 << labels >>
 rlabel metal1 292 632 320 660 0 d
 port 1 nsew
@@ -285,6 +285,6 @@ rlabel metal2 124 492 152 520 0 g
 port 2 nsew
 rlabel metal1 292 -184 320 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

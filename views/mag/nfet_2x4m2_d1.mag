@@ -209,15 +209,15 @@ rect 24 612 940 680
 rect 112 532 164 538
 rect 112 474 164 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 115 425 161 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 115 49 121 425
 rect 155 49 161 425
@@ -268,17 +268,17 @@ rect 717 37 763 49
 rect 803 425 849 437
 rect 803 49 809 425
 rect 843 49 849 425
-rect 1031 203 1037 437
-rect 1028 196 1037 203
-rect 1071 203 1077 437
-rect 1071 196 1080 203
-rect 1028 137 1037 144
+rect 1031 271 1037 437
+rect 1028 264 1037 271
+rect 1071 271 1077 437
+rect 1071 264 1080 271
+rect 1028 205 1037 212
 rect 714 -6 766 0
 rect 714 -64 766 -58
 rect 803 -136 849 49
-rect 1031 37 1037 137
-rect 1071 137 1080 144
-rect 1071 37 1077 137
+rect 1031 37 1037 205
+rect 1071 205 1080 212
+rect 1071 37 1077 205
 rect 1031 25 1077 37
 rect 24 -204 940 -136
 << via1 >>
@@ -287,9 +287,9 @@ rect 112 489 121 523
 rect 121 489 155 523
 rect 155 489 164 523
 rect 112 480 164 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
 rect 284 523 336 532
 rect 284 489 293 523
 rect 293 489 327 523
@@ -325,9 +325,9 @@ rect 800 489 809 523
 rect 809 489 843 523
 rect 843 489 852 523
 rect 800 480 852 489
-rect 1028 144 1037 196
-rect 1037 144 1071 196
-rect 1071 144 1080 196
+rect 1028 212 1037 264
+rect 1037 212 1071 264
+rect 1071 212 1080 264
 rect 714 -15 766 -6
 rect 714 -49 723 -15
 rect 723 -49 757 -15
@@ -340,16 +340,16 @@ rect 336 480 456 532
 rect 508 480 628 532
 rect 680 480 800 532
 rect 112 474 852 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 112 0 164 474
 rect 800 0 852 474
-rect 1024 198 1084 216
-rect 1024 142 1026 198
-rect 1082 142 1084 198
-rect 1024 124 1084 142
+rect 1024 266 1084 284
+rect 1024 210 1026 266
+rect 1082 210 1084 266
+rect 1024 192 1084 210
 rect 112 -6 852 0
 rect 112 -58 198 -6
 rect 250 -58 370 -6
@@ -358,22 +358,22 @@ rect 594 -58 714 -6
 rect 766 -58 852 -6
 rect 112 -64 852 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 1026 196 1082 198
-rect 1026 144 1028 196
-rect 1028 144 1080 196
-rect 1080 144 1082 196
-rect 1026 142 1082 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 1026 264 1082 266
+rect 1026 212 1028 264
+rect 1028 212 1080 264
+rect 1080 212 1082 264
+rect 1026 210 1082 212
 << metal3 >>
-rect -135 198 1087 203
-rect -135 142 -130 198
-rect -74 142 1026 198
-rect 1082 142 1087 198
-rect -135 137 1087 142
+rect -135 266 1087 271
+rect -135 210 -130 266
+rect -74 210 1026 266
+rect 1082 210 1087 266
+rect -135 205 1087 210
 << labels >>
 rlabel metal1 428 632 456 660 0 d
 port 1 nsew
@@ -381,6 +381,6 @@ rlabel metal2 124 492 152 520 0 g
 port 2 nsew
 rlabel metal1 428 -184 456 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

@@ -205,15 +205,15 @@ rect 30 612 946 680
 rect 204 532 256 538
 rect 204 474 256 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 207 425 253 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 207 49 213 425
 rect 247 49 253 425
@@ -252,17 +252,17 @@ rect 637 37 683 49
 rect 723 425 769 437
 rect 723 49 729 425
 rect 763 49 769 425
-rect 1031 203 1037 437
-rect 1028 196 1037 203
-rect 1071 203 1077 437
-rect 1071 196 1080 203
-rect 1028 137 1037 144
+rect 1031 271 1037 437
+rect 1028 264 1037 271
+rect 1071 271 1077 437
+rect 1071 264 1080 271
+rect 1028 205 1037 212
 rect 634 -6 686 0
 rect 634 -64 686 -58
 rect 723 -136 769 49
-rect 1031 37 1037 137
-rect 1071 137 1080 144
-rect 1071 37 1077 137
+rect 1031 37 1037 205
+rect 1071 205 1080 212
+rect 1071 37 1077 205
 rect 1031 25 1077 37
 rect 30 -204 946 -136
 << via1 >>
@@ -271,9 +271,9 @@ rect 204 489 213 523
 rect 213 489 247 523
 rect 247 489 256 523
 rect 204 480 256 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
 rect 376 523 428 532
 rect 376 489 385 523
 rect 385 489 419 523
@@ -299,9 +299,9 @@ rect 720 489 729 523
 rect 729 489 763 523
 rect 763 489 772 523
 rect 720 480 772 489
-rect 1028 144 1037 196
-rect 1037 144 1071 196
-rect 1071 144 1080 196
+rect 1028 212 1037 264
+rect 1037 212 1071 264
+rect 1071 212 1080 264
 rect 634 -15 686 -6
 rect 634 -49 643 -15
 rect 643 -49 677 -15
@@ -313,16 +313,16 @@ rect 256 480 376 532
 rect 428 480 548 532
 rect 600 480 720 532
 rect 204 474 772 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 204 0 256 474
 rect 720 0 772 474
-rect 1024 198 1084 216
-rect 1024 142 1026 198
-rect 1082 142 1084 198
-rect 1024 124 1084 142
+rect 1024 266 1084 284
+rect 1024 210 1026 266
+rect 1082 210 1084 266
+rect 1024 192 1084 210
 rect 204 -6 772 0
 rect 204 -58 290 -6
 rect 342 -58 462 -6
@@ -330,22 +330,22 @@ rect 514 -58 634 -6
 rect 686 -58 772 -6
 rect 204 -64 772 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 1026 196 1082 198
-rect 1026 144 1028 196
-rect 1028 144 1080 196
-rect 1080 144 1082 196
-rect 1026 142 1082 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 1026 264 1082 266
+rect 1026 212 1028 264
+rect 1028 212 1080 264
+rect 1080 212 1082 264
+rect 1026 210 1082 212
 << metal3 >>
-rect -135 198 1087 203
-rect -135 142 -130 198
-rect -74 142 1026 198
-rect 1082 142 1087 198
-rect -135 137 1087 142
+rect -135 266 1087 271
+rect -135 210 -130 266
+rect -74 210 1026 266
+rect 1082 210 1087 266
+rect -135 205 1087 210
 << labels >>
 rlabel metal1 428 632 456 660 0 d
 port 1 nsew
@@ -353,6 +353,6 @@ rlabel metal2 216 492 244 520 0 g
 port 2 nsew
 rlabel metal1 428 -184 456 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

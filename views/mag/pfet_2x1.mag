@@ -71,15 +71,15 @@ rect 18 612 160 680
 rect 20 532 72 538
 rect 20 474 72 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 23 425 69 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 23 49 29 425
 rect 63 49 69 425
@@ -88,15 +88,15 @@ rect 109 425 155 612
 rect 109 49 115 425
 rect 149 49 155 425
 rect 283 437 329 449
-rect 283 203 289 437
-rect 280 196 289 203
-rect 323 203 329 437
-rect 323 196 332 203
-rect 280 137 289 144
+rect 283 271 289 437
+rect 280 264 289 271
+rect 323 271 329 437
+rect 323 264 332 271
+rect 280 205 289 212
 rect 109 37 155 49
-rect 283 37 289 137
-rect 323 137 332 144
-rect 323 37 329 137
+rect 283 37 289 205
+rect 323 205 332 212
+rect 323 37 329 205
 rect 283 25 329 37
 rect 106 -6 158 0
 rect 106 -64 158 -58
@@ -107,12 +107,12 @@ rect 20 489 29 523
 rect 29 489 63 523
 rect 63 489 72 523
 rect 20 480 72 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
-rect 280 144 289 196
-rect 289 144 323 196
-rect 323 144 332 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
+rect 280 212 289 264
+rect 289 212 323 264
+rect 323 212 332 264
 rect 106 -15 158 -6
 rect 106 -49 115 -15
 rect 115 -49 149 -15
@@ -122,36 +122,36 @@ rect 106 -58 158 -49
 rect 20 532 158 538
 rect 72 480 158 532
 rect 20 474 158 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 20 0 72 474
 rect 106 0 158 474
-rect 276 198 336 216
-rect 276 142 278 198
-rect 334 142 336 198
-rect 276 124 336 142
+rect 276 266 336 284
+rect 276 210 278 266
+rect 334 210 336 266
+rect 276 192 336 210
 rect 20 -6 158 0
 rect 20 -58 106 -6
 rect 20 -64 158 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 278 196 334 198
-rect 278 144 280 196
-rect 280 144 332 196
-rect 332 144 334 196
-rect 278 142 334 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 278 264 334 266
+rect 278 212 280 264
+rect 280 212 332 264
+rect 332 212 334 264
+rect 278 210 334 212
 << metal3 >>
-rect -135 198 339 203
-rect -135 142 -130 198
-rect -74 142 278 198
-rect 334 142 339 198
-rect -135 137 339 142
+rect -135 266 339 271
+rect -135 210 -130 266
+rect -74 210 278 266
+rect 334 210 339 266
+rect -135 205 339 210
 << labels >>
 rlabel metal1 20 632 48 660 0 d
 port 1 nsew
@@ -159,6 +159,6 @@ rlabel metal2 32 492 60 520 0 g
 port 2 nsew
 rlabel metal1 20 -184 48 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

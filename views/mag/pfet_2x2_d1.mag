@@ -139,15 +139,15 @@ rect 24 612 424 680
 rect 112 532 164 538
 rect 112 474 164 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 115 425 161 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 115 49 121 425
 rect 155 49 161 425
@@ -162,17 +162,17 @@ rect 201 37 247 49
 rect 287 425 333 437
 rect 287 49 293 425
 rect 327 49 333 425
-rect 487 203 493 437
-rect 484 196 493 203
-rect 527 203 533 437
-rect 527 196 536 203
-rect 484 137 493 144
+rect 487 271 493 437
+rect 484 264 493 271
+rect 527 271 533 437
+rect 527 264 536 271
+rect 484 205 493 212
 rect 198 -6 250 0
 rect 198 -64 250 -58
 rect 287 -136 333 49
-rect 487 37 493 137
-rect 527 137 536 144
-rect 527 37 533 137
+rect 487 37 493 205
+rect 527 205 536 212
+rect 527 37 533 205
 rect 487 25 533 37
 rect 24 -204 424 -136
 << via1 >>
@@ -181,17 +181,17 @@ rect 112 489 121 523
 rect 121 489 155 523
 rect 155 489 164 523
 rect 112 480 164 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
 rect 284 523 336 532
 rect 284 489 293 523
 rect 293 489 327 523
 rect 327 489 336 523
 rect 284 480 336 489
-rect 484 144 493 196
-rect 493 144 527 196
-rect 527 144 536 196
+rect 484 212 493 264
+rect 493 212 527 264
+rect 527 212 536 264
 rect 198 -15 250 -6
 rect 198 -49 207 -15
 rect 207 -49 241 -15
@@ -201,37 +201,37 @@ rect 198 -58 250 -49
 rect 112 532 336 538
 rect 164 480 284 532
 rect 112 474 336 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 112 0 164 474
 rect 284 0 336 474
-rect 480 198 540 216
-rect 480 142 482 198
-rect 538 142 540 198
-rect 480 124 540 142
+rect 480 266 540 284
+rect 480 210 482 266
+rect 538 210 540 266
+rect 480 192 540 210
 rect 112 -6 336 0
 rect 112 -58 198 -6
 rect 250 -58 336 -6
 rect 112 -64 336 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 482 196 538 198
-rect 482 144 484 196
-rect 484 144 536 196
-rect 536 144 538 196
-rect 482 142 538 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 482 264 538 266
+rect 482 212 484 264
+rect 484 212 536 264
+rect 536 212 538 264
+rect 482 210 538 212
 << metal3 >>
-rect -135 198 543 203
-rect -135 142 -130 198
-rect -74 142 482 198
-rect 538 142 543 198
-rect -135 137 543 142
+rect -135 266 543 271
+rect -135 210 -130 266
+rect -74 210 482 266
+rect 538 210 543 266
+rect -135 205 543 210
 << labels >>
 rlabel metal1 156 632 184 660 0 d
 port 1 nsew
@@ -239,6 +239,6 @@ rlabel metal2 124 492 152 520 0 g
 port 2 nsew
 rlabel metal1 156 -184 184 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

@@ -159,15 +159,15 @@ rect 38 612 1630 680
 rect 296 532 348 538
 rect 296 474 348 480
 rect -125 437 -79 449
-rect -125 203 -119 437
-rect -128 196 -119 203
-rect -85 203 -79 437
+rect -125 271 -119 437
+rect -128 264 -119 271
+rect -85 271 -79 437
 rect 299 425 345 437
-rect -85 196 -76 203
-rect -128 137 -119 144
-rect -125 37 -119 137
-rect -85 137 -76 144
-rect -85 37 -79 137
+rect -85 264 -76 271
+rect -128 205 -119 212
+rect -125 37 -119 205
+rect -85 205 -76 212
+rect -85 37 -79 205
 rect -125 25 -79 37
 rect 299 49 305 425
 rect 339 49 345 425
@@ -194,17 +194,17 @@ rect 1067 37 1113 49
 rect 1323 425 1369 437
 rect 1323 49 1329 425
 rect 1363 49 1369 425
-rect 1711 203 1717 437
-rect 1708 196 1717 203
-rect 1751 203 1757 437
-rect 1751 196 1760 203
-rect 1708 137 1717 144
+rect 1711 271 1717 437
+rect 1708 264 1717 271
+rect 1751 271 1757 437
+rect 1751 264 1760 271
+rect 1708 205 1717 212
 rect 1064 -6 1116 0
 rect 1064 -64 1116 -58
 rect 1323 -136 1369 49
-rect 1711 37 1717 137
-rect 1751 137 1760 144
-rect 1751 37 1757 137
+rect 1711 37 1717 205
+rect 1751 205 1760 212
+rect 1751 37 1757 205
 rect 1711 25 1757 37
 rect 38 -204 1630 -136
 << via1 >>
@@ -213,9 +213,9 @@ rect 296 489 305 523
 rect 305 489 339 523
 rect 339 489 348 523
 rect 296 480 348 489
-rect -128 144 -119 196
-rect -119 144 -85 196
-rect -85 144 -76 196
+rect -128 212 -119 264
+rect -119 212 -85 264
+rect -85 212 -76 264
 rect 808 523 860 532
 rect 808 489 817 523
 rect 817 489 851 523
@@ -231,9 +231,9 @@ rect 1320 489 1329 523
 rect 1329 489 1363 523
 rect 1363 489 1372 523
 rect 1320 480 1372 489
-rect 1708 144 1717 196
-rect 1717 144 1751 196
-rect 1751 144 1760 196
+rect 1708 212 1717 264
+rect 1717 212 1751 264
+rect 1751 212 1760 264
 rect 1064 -15 1116 -6
 rect 1064 -49 1073 -15
 rect 1073 -49 1107 -15
@@ -244,38 +244,38 @@ rect 296 532 1372 538
 rect 348 480 808 532
 rect 860 480 1320 532
 rect 296 474 1372 480
-rect -132 198 -72 216
-rect -132 142 -130 198
-rect -74 142 -72 198
-rect -132 124 -72 142
+rect -132 266 -72 284
+rect -132 210 -130 266
+rect -74 210 -72 266
+rect -132 192 -72 210
 rect 296 0 348 474
 rect 1320 0 1372 474
-rect 1704 198 1764 216
-rect 1704 142 1706 198
-rect 1762 142 1764 198
-rect 1704 124 1764 142
+rect 1704 266 1764 284
+rect 1704 210 1706 266
+rect 1762 210 1764 266
+rect 1704 192 1764 210
 rect 296 -6 1372 0
 rect 296 -58 552 -6
 rect 604 -58 1064 -6
 rect 1116 -58 1372 -6
 rect 296 -64 1372 -58
 << via2 >>
-rect -130 196 -74 198
-rect -130 144 -128 196
-rect -128 144 -76 196
-rect -76 144 -74 196
-rect -130 142 -74 144
-rect 1706 196 1762 198
-rect 1706 144 1708 196
-rect 1708 144 1760 196
-rect 1760 144 1762 196
-rect 1706 142 1762 144
+rect -130 264 -74 266
+rect -130 212 -128 264
+rect -128 212 -76 264
+rect -76 212 -74 264
+rect -130 210 -74 212
+rect 1706 264 1762 266
+rect 1706 212 1708 264
+rect 1708 212 1760 264
+rect 1760 212 1762 264
+rect 1706 210 1762 212
 << metal3 >>
-rect -135 198 1767 203
-rect -135 142 -130 198
-rect -74 142 1706 198
-rect 1762 142 1767 198
-rect -135 137 1767 142
+rect -135 266 1767 271
+rect -135 210 -130 266
+rect -74 210 1706 266
+rect 1762 210 1767 266
+rect -135 205 1767 210
 << labels >>
 rlabel metal1 768 632 796 660 0 d
 port 1 nsew
@@ -283,6 +283,6 @@ rlabel metal2 308 492 336 520 0 g
 port 2 nsew
 rlabel metal1 768 -184 796 -156 0 s
 port 3 nsew
-rlabel via1 -116 156 -88 184 0 b
+rlabel metal1 -116 156 -88 184 0 b
 port 4 nsew
 << end >>

@@ -22,9 +22,12 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make` | draws every catalogue cell into build/ (mag, spice, lef, sym) and writes build/gds/CELL.gds |
 | `make views` | copies the built views over views/, to be committed after a generator change |
 | `make tests` | the project's own tests (tests/run), last line "N passed, N failed" |
-| `make test` | `make`, the tests, then `signoff run signoff/primitives.toml` |
+| `make check-layout` | the ring check (lib/checks/ring.tcl) and the pin-grid check (lib/checks/grid.tcl) on every built cell |
+| `make test` | `make`, the tests, the layout checks, then `signoff run signoff/primitives.toml` |
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
+
+Two layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see them. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). Each prints one line per cell and a count, and fails on a missing or unreadable .mag.
 
 ## Sign-off
 
