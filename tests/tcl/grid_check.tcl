@@ -1,23 +1,10 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group grid_check
+source [file join $root tests lib harness.tcl]
 source [file join $root tests cases grid_cases.tcl]
 source [file join $root catalogue primitives.tcl]
 set grid_script [file join $root lib checks grid.tcl]
 set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL grid_check.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS grid_check.$name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
 
 set scratch [file join /tmp rfc-grid-check-[pid]]
 file delete -force $scratch

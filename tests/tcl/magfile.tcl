@@ -1,20 +1,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group magfile
+source [file join $root tests lib harness.tcl]
 source [file join $root lib checks magfile.tcl]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL magfile.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS magfile.$name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
 
 set scratch [file join /tmp rfc-magfile-[pid]]
 file mkdir $scratch

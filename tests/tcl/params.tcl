@@ -1,20 +1,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group params
+source [file join $root tests lib harness.tcl]
 source [file join $root lib rfcells.tcl]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL params.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS params.$name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
 
 set scratch [file join /tmp rfc-params-[pid]]
 set serial 0

@@ -1,34 +1,8 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group ring_check
+source [file join $root tests lib harness.tcl]
 source [file join $root tests cases ring_cases.tcl]
 source [file join $root lib rules.tcl]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL ring_check.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS ring_check.$name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc read_text {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # Runs the ring check as CI does and returns {status lines}.
 proc run_ring_check {catalogue mag_dir {cells ""}} {

@@ -1,22 +1,8 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group ring_extract
+source [file join $root tests lib harness.tcl]
 source [file join $root lib rfcells.tcl]
 source [file join $root catalogue primitives.tcl]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL ring_extract.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS ring_extract.$name"
-    }
-}
-
-proc read_text {path} {
-    set f [open $path rb]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 # A tap ring must extract as one net, port b, with no device.
 proc wire_only {text} {

@@ -1,27 +1,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set test_group views
+source [file join $root tests lib harness.tcl]
 source [file join $root catalogue primitives.tcl]
-
-# HARNESS
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL views.$name: [string map {\n { }} $message]"
-    } else {
-        puts "PASS views.$name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc read_text {path} {
-    set f [open $path rb]
-    set text [read $f]
-    close $f
-    return $text
-}
 
 # PARSERS
 proc spice_ports {text} {
