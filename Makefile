@@ -25,10 +25,10 @@ views: build/.views
 tests:
 	tests/run
 
-# Ring closure and tap pitch, then pins on the routing grid. Magic exits 0 after a
+# Ring closure and tap pitch, pins on the routing grid, centroids and dummies. Magic exits 0 after a
 # script error, so each check must also print its count line with no failure.
 check-layout: build/.views
-	@for check in ring grid; do \
+	@for check in ring grid centroid; do \
 		$(MAGIC) lib/checks/$$check.tcl </dev/null >build/check-$$check.out 2>&1; \
 		status=$$?; \
 		grep "^$$check: " build/check-$$check.out; \

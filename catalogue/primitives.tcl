@@ -24,3 +24,17 @@ set rfc_catalogue {
 lappend rfc_catalogue \
     {lna_unit_nfet       mos_array {device nfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring ptap}} \
     {lna_unit_pfet       mos_array {device pfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring nwell}}
+
+# matched pairs, mirrors and slices
+lappend rfc_catalogue \
+    {cc_nfet_2x4         cc_pair {device nfet_01v8 w 2 l 0.5 fingers 4 multiplier 1 dummies 1 ring ptap pattern abba}} \
+    {cc_pfet_2x4         cc_pair {device pfet_01v8 w 2 l 0.5 fingers 4 multiplier 1 dummies 1 ring nwell pattern abba}}
+lappend rfc_catalogue \
+    {cm_nfet_1x4         cascode_mirror {device nfet_01v8 w 2 l 0.5 fingers 2 multiplier 1 dummies 1 ring ptap ratio 4 form plain}} \
+    {cm_nfet_ws_1x2      cascode_mirror {device nfet_01v8 w 2 l 0.5 fingers 2 multiplier 1 dummies 1 ring ptap ratio 2 form wide}} \
+    {cm_pfet_ws_1x2      cascode_mirror {device pfet_01v8 w 2 l 0.5 fingers 2 multiplier 1 dummies 1 ring nwell ratio 2 form wide}}
+
+# The LNA slice set: per unit of weight the device is one 8-finger input unit of
+# 2/0.15 and the pfet header 4 fingers of the same device.
+lappend rfc_catalogue \
+    {sw_pfet_112         switch_slices {device pfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring nwell weights {1 1 2} switch_fingers 4}}

@@ -16,7 +16,9 @@ measured on the LNA input devices drawn by ``mos_array`` and extracted by
 ``signoff extract``, in a current-reuse stage with RF 500 ohm, Cin 15 pF,
 Cp 5 pF, RB 5 kohm, pb fixed at 0.85 V and a 100 fF load, at tt and 27 C.
 R16 was found by the pin-grid check (``make check-layout``) on its first run
-over the catalogue.
+over the catalogue. R17 and R18 were found while the pair, mirror and slice
+generators were brought up, by ``signoff run signoff/primitives.toml`` (drc)
+and by the ring check on the new cells.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +219,26 @@ over the catalogue.
        and the pin's label lies on met1 alone.
      - pin-grid check in ``make check-layout``, on every catalogue cell at
        every landing.
+   * - R17
+     - A MOS array shifts itself in x so that its own gate pin lands on a
+       met2 track, by an amount that depends on its dummy count. The two
+       islands of a switch slice have equal widths but different dummies,
+       so their tap columns missed each other by a fraction of a track and
+       the first slice layout failed difftap.3, ct.2, m1.2 and m2.2.
+     - medium
+     - Islands of a block keep their origin (``rfc::island``). Only the
+       block's own pins are put on the routing grid.
+     - drc of sw_pfet_112 in ``signoff/primitives.toml``.
+   * - R18
+     - The ring check first took every tap contact of a cell as a ring
+       contact. In a block the islands' tap columns lie inside the ring,
+       and a column next to a missing ring contact would have filled the
+       gap in the count.
+     - medium
+     - The ring is the outermost piece of tap, and only contacts on it
+       count. Inner taps are allowed.
+     - ring check cases inner_taps and gap_behind_tap in
+       tests/tcl/ring_check.tcl.
 
 Corrected figures
 -----------------

@@ -19,7 +19,7 @@ proc rfc::mos_column_net {c dummies fingers} {
     return [expr {(($c - $dummies) % 2) == 0 ? "s" : "d"}]
 }
 
-proc rfc::mos_array {name params} {
+proc rfc::mos_array {name params {island 0}} {
     variable mos_layers
     check_mos_array $params
     dict with params {}
@@ -57,7 +57,9 @@ proc rfc::mos_array {name params} {
     # the gate pin sits on the first real column, on a met2 track in x and y
     set xg [expr {$D * $p + $half_sd}]
     set yg [expr {$W + ($pc_lo + $pc_hi) / 2}]
-    set xo [expr {[track_snap met2 $xg 1] - $xg}]
+    # An island of a larger block keeps its origin, so that islands with equal finger
+    # counts line up whatever their dummies; the block puts its own pins on the grid.
+    set xo [expr {$island ? 0 : [track_snap met2 $xg 1] - $xg}]
     set yo [expr {[track_snap met2 $yg 1] - $yg}]
     set xc {}
     for {set c 0} {$c <= $T} {incr c} {
@@ -195,6 +197,7 @@ proc rfc::mos_array {name params} {
     set tap [dict get $lay tap]
     set tapc [dict get $lay tapc]
     set tap_info {}
+    set tap_columns {}
     if {$ring eq "none"} {
         set space [iu [r difftap.3]]
         set tap_half [iu 0.125]
@@ -219,6 +222,7 @@ proc rfc::mos_array {name params} {
         }
         set yb [track_snap met1 [expr {($y0 + $y1) / 2}] -1]
         set body_pin [list $xl $yb]
+        set tap_columns [list $xl $xr]
 
         # met3 strap joins the two tap columns, which would otherwise meet only in the well.
         # Its via stack sits one met1 track above the body pin, because a label on a via
@@ -281,5 +285,19 @@ proc rfc::mos_array {name params} {
             lappend devices [list $model $left $gate $right b $w $l]
         }
     }
-    return [dict create ports {d g s b} devices $devices ring $tap_info]
+    # GEOMETRY
+    # What a block that places this array as an island needs to route to it, in
+    # internal units of the array's own cell.
+    set strap_y {}
+    if {$tap_columns ne ""} {
+        set strap_y $ys
+    }
+    set geometry [dict create \
+        diff [list $xo $y0 [expr {$xo + $xmax}] $y1] \
+        ytop $ytop ybot $ybot bus_half $bus_half \
+        gate_x [list $xs $xe] gate_half [iu 0.13] \
+        gate_top [list [expr {$y1 + $pad_lo}] [expr {$y1 + $pad_hi}]] \
+        gate_bottom [list [expr {$y0 - $pad_hi}] [expr {$y0 - $pad_lo}]] \
+        tap_columns $tap_columns strap_y $strap_y pins $pins]
+    return [dict create ports {d g s b} devices $devices ring $tap_info geometry $geometry]
 }

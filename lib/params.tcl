@@ -7,15 +7,24 @@ namespace eval rfc {
     array set keys {
         mos_array {device w l fingers multiplier dummies ring}
         ring_cell {ring width height}
+        cc_pair {device w l fingers multiplier dummies ring pattern}
+        cascode_mirror {device w l fingers multiplier dummies ring ratio form}
+        switch_slices {device w l fingers multiplier dummies ring weights switch_fingers}
     }
     variable optional_keys
     array set optional_keys {
         mos_array {process}
         ring_cell {process}
+        cc_pair {process}
+        cascode_mirror {process}
+        switch_slices {process}
     }
     variable devices
     array set devices {
         mos_array {nfet_01v8 pfet_01v8}
+        cc_pair {nfet_01v8 pfet_01v8}
+        cascode_mirror {nfet_01v8 pfet_01v8}
+        switch_slices {nfet_01v8 pfet_01v8}
     }
     variable ring_types {none ptap nwell}
     variable process sky130A
@@ -68,10 +77,14 @@ proc rfc::check_on_grain {generator key value} {
 }
 
 proc rfc::check_mos_array {params} {
+    check_mos mos_array $params
+}
+
+# the keys that every generator built on MOS arrays shares
+proc rfc::check_mos {g params} {
     variable devices
     variable device_min
     variable ring_types
-    set g mos_array
     check_keys $g $params
 
     set device [dict get $params device]
@@ -123,5 +136,52 @@ proc rfc::check_ring_cell {params} {
         if {$value < 1.0} {
             fail $g $key "$value um is below the 1 um inner size of a ring"
         }
+    }
+}
+
+proc rfc::check_cc_pair {params} {
+    set g cc_pair
+    check_mos $g $params
+    set pattern [dict get $params pattern]
+    if {$pattern ni {abba}} {
+        fail $g pattern "unknown pattern '$pattern', expected abba"
+    }
+    if {[dict get $params fingers] % 2} {
+        fail $g fingers "[dict get $params fingers] fingers cannot be split into the two halves of ABBA"
+    }
+}
+
+proc rfc::check_cascode_mirror {params} {
+    set g cascode_mirror
+    check_mos $g $params
+    set ratio [dict get $params ratio]
+    if {![is_count $ratio] || $ratio < 1} {
+        fail $g ratio "'$ratio' is not a positive integer"
+    }
+    set form [dict get $params form]
+    if {$form ni {plain wide}} {
+        fail $g form "unknown form '$form', expected plain or wide"
+    }
+}
+
+proc rfc::check_switch_slices {params} {
+    set g switch_slices
+    check_mos $g $params
+    set weights [dict get $params weights]
+    if {[catch {llength $weights}] || [llength $weights] == 0} {
+        fail $g weights "'$weights' is not a list of weights"
+    }
+    foreach weight $weights {
+        if {![is_count $weight] || $weight < 1} {
+            fail $g weights "weight '$weight' is not a positive integer"
+        }
+    }
+    set value [dict get $params switch_fingers]
+    if {![is_count $value] || $value < 1} {
+        fail $g switch_fingers "'$value' is not a positive integer"
+    }
+    # the narrower island of a lane is padded with dummies at both ends alike
+    if {($value - [dict get $params fingers]) % 2} {
+        fail $g switch_fingers "$value and [dict get $params fingers] fingers differ by an odd count"
     }
 }

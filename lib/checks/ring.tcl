@@ -155,6 +155,24 @@ proc rfc::check::one_loop {what grid filled devices unit} {
     return [list $hole $band]
 }
 
+# The ring is the outermost piece of tap: the one holding the leftmost tap cell of
+# the lowest grid row that has tap. Taps of the devices inside it are not the ring.
+proc rfc::check::outermost {grid filled} {
+    if {[dict size $filled] == 0} {
+        return $filled
+    }
+    lassign [components $grid $filled 1] pieces labels
+    set first [lindex [lsort -integer [dict keys $filled]] 0]
+    set ring [dict get $labels $first]
+    set cells [dict create]
+    dict for {k label} $labels {
+        if {$label == $ring} {
+            dict set cells $k 1
+        }
+    }
+    return $cells
+}
+
 proc rfc::check::bbox_union {a b} {
     if {$a eq ""} {return $b}
     lassign $a ax0 ay0 ax1 ay1
@@ -248,7 +266,7 @@ proc rfc::check::ring_of_cell {path type pitch_um} {
     set m1_rects [rects $mag $m1_layers]
     set device_rects [rects $mag $device_layers]
     set grid [grid_of [list $tap_rects $li_rects $m1_rects $device_rects]]
-    set tap [cover $grid $tap_rects]
+    set tap [outermost $grid [cover $grid $tap_rects]]
     set devices [cover $grid $device_rects]
 
     set unit [dict get $mag unit_um]
@@ -256,7 +274,13 @@ proc rfc::check::ring_of_cell {path type pitch_um} {
     one_loop li $grid [intersect $tap [cover $grid $li_rects]] $devices $unit
     one_loop met1 $grid [intersect $tap [cover $grid $m1_rects]] $devices $unit
 
-    set contacts [rects $mag [list [dict get $ring_layers($type) contact]]]
+    # only contacts on the ring's band count; those of inner tap columns would fill its gaps
+    set contacts {}
+    foreach contact [rects $mag [list [dict get $ring_layers($type) contact]]] {
+        if {[dict size [intersect $tap [cover $grid [list $contact]]]]} {
+            lappend contacts $contact
+        }
+    }
     lassign [contact_steps $hole $band $contacts] count length gap
     set pitch [units $mag $pitch_um]
     if {$gap > $pitch} {

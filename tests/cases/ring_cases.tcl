@@ -21,6 +21,8 @@ proc case_ring {name type nx ny pitch options} {
     set no_m1 [expr {[dict exists $options no_m1] ? [dict get $options no_m1] : {}}]
     set shift [expr {[dict exists $options shift] ? [dict get $options shift] : {}}]
     set devices [expr {[dict exists $options devices] ? [dict get $options devices] : {}}]
+    set drop [expr {[dict exists $options drop] ? [dict get $options drop] : {}}]
+    set inner [expr {[dict exists $options inner] ? [dict get $options inner] : {}}]
 
     drc off
     snap internal
@@ -59,7 +61,7 @@ proc case_ring {name type nx ny pitch options} {
             set x [expr {$x + [dict get $shift $index]}]
         }
         incr index
-        if {$side in $missing} continue
+        if {$side in $missing || [expr {$index - 1}] in $drop} continue
         case_rect $contact [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
         if {$side ni $no_li && $side ni $no_m1} {
             case_rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
@@ -68,6 +70,11 @@ proc case_ring {name type nx ny pitch options} {
 
     foreach corner $devices {
         case_device {*}$corner
+    }
+    foreach centre $inner {
+        lassign $centre x y
+        case_rect $tap [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+        case_rect $contact [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
     }
     if {$type eq "nwell"} {
         case_rect nwell -100 -100 [expr {$x1 + 100}] [expr {$y1 + 100}]
@@ -96,6 +103,8 @@ set ring_cases {
     {li_open         ptap  {case_ring li_open ptap 10 6 80 {no_li top devices {{300 200}}}}            FAIL "li: the ring is open"}
     {met1_open       ptap  {case_ring met1_open ptap 10 6 80 {no_m1 right devices {{300 200}}}}        FAIL "met1: the ring is open"}
     {some_devices    ptap  {case_ring some_devices ptap 10 6 80 {devices {{300 200} {1000 200}}}}      FAIL "lies outside the ring"}
+    {inner_taps      ptap  {case_ring inner_taps ptap 10 6 80 {devices {{300 200}} inner {{150 240} {600 240}}}} ok "32 contacts over 12.800 um"}
+    {gap_behind_tap  ptap  {case_ring gap_behind_tap ptap 10 6 80 {drop {1} devices {{300 200}} inner {{80 120}}}} FAIL "0.800 um apart"}
     {no_ring         ptap  {case_no_ring no_ring}                                                     FAIL "has no psubdiff"}
     {wrong_type      nwell {case_ring wrong_type ptap 10 6 80 {devices {{300 200}}}}                   FAIL "has no nsubdiff"}
 }

@@ -71,6 +71,24 @@ expect_rejected ring_missing_key ring_cell [dict remove $ring height] height
 expect_rejected ring_unknown_ring ring_cell [dict replace $ring ring square] ring
 expect_rejected ring_process_nokit ring_cell [dict merge $ring {process nokit}] process
 
+# PAIR, MIRROR AND SLICES, REJECTED
+set pair {device nfet_01v8 w 1 l 0.15 fingers 2 multiplier 1 dummies 1 ring none pattern abba}
+set mirror {device pfet_01v8 w 1 l 0.15 fingers 1 multiplier 1 dummies 1 ring none ratio 2 form wide}
+set slices {device nfet_01v8 w 1 l 0.15 fingers 2 multiplier 1 dummies 1 ring none weights {1 2} switch_fingers 2}
+expect_rejected pair_odd_fingers cc_pair [dict replace $pair fingers 3] fingers
+expect_rejected pair_unknown_pattern cc_pair [dict replace $pair pattern abab] pattern
+expect_rejected pair_missing_pattern cc_pair [dict remove $pair pattern] pattern
+expect_rejected pair_ring_type cc_pair [dict replace $pair ring nwell] ring
+expect_rejected mirror_ratio_zero cascode_mirror [dict replace $mirror ratio 0] ratio
+expect_rejected mirror_ratio_fraction cascode_mirror [dict replace $mirror ratio 1.5] ratio
+expect_rejected mirror_unknown_form cascode_mirror [dict replace $mirror form folded] form
+expect_rejected mirror_process_nokit cascode_mirror [dict merge $mirror {process nokit}] process
+expect_rejected slices_no_weights switch_slices [dict replace $slices weights {}] weights
+expect_rejected slices_weight_zero switch_slices [dict replace $slices weights {1 0}] weights
+expect_rejected slices_weight_garbled switch_slices [dict replace $slices weights "\{1"] weights
+expect_rejected slices_odd_difference switch_slices [dict replace $slices switch_fingers 1] switch_fingers
+expect_rejected slices_unknown_key switch_slices [dict merge $slices {header pfet}] header
+
 # JUST INSIDE THE LIMITS
 expect_drawn mos_w_min mos_array [dict replace $mos w 0.42]
 expect_drawn mos_l_min mos_array [dict replace $mos l 0.15]
@@ -81,6 +99,12 @@ expect_drawn mos_min_ring_none mos_array [dict merge $smallest {device nfet_01v8
 expect_drawn mos_min_ring_ptap mos_array [dict merge $smallest {device nfet_01v8 ring ptap}]
 expect_drawn mos_min_ring_nwell mos_array [dict merge $smallest {device pfet_01v8 ring nwell}]
 expect_drawn ring_min ring_cell {ring ptap width 1 height 1}
+expect_drawn pair_smallest cc_pair $pair
+expect_drawn pair_ring cc_pair [dict replace $pair ring ptap multiplier 2]
+expect_drawn mirror_wide cascode_mirror $mirror
+expect_drawn mirror_plain_ring cascode_mirror [dict replace $mirror form plain ratio 1 ring nwell]
+expect_drawn slices_smallest switch_slices $slices
+expect_drawn slices_one_ring switch_slices [dict replace $slices weights 1 ring ptap switch_fingers 4]
 
 file delete -force $scratch
 puts END

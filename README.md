@@ -27,7 +27,15 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
 
-Two layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see them. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). Each prints one line per cell and a count, and fails on a missing or unreadable .mag.
+Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
+
+The common-centroid pair, the cascode mirror and the switch slices place MOS arrays as islands and flatten the result, so every saved cell is flat.
+
+| Generator | Ports | Layout |
+|---|---|---|
+| cc_pair | da db ga gb s b | ABBA islands of half the fingers each, abutting on shared tap columns; the sources join below the row, drains and gates of A and B on separate lines |
+| cascode_mirror | iin iout s b (plain), iin iout vcas s b (wide) | mirror devices M1 and M2 in the lower row, cascodes M3 and M4 over them; plain: M1 and M3 are diodes; wide: M1 and M2 take their gate from iin, the cascodes from vcas; ratio is output over input fingers |
+| switch_slices | d g s en0.. x0.. b | per slice k a switch of switch_fingers x weight from rail s to node xk (gate enk) and a device of fingers x weight from xk to the shared drain d (gate g); pfet devices give the header form of the LNA slices |
 
 ## Sign-off
 
