@@ -13,28 +13,28 @@ Vcm_n cm_n 0 1.1
 Ega_n ga_n cm_n vid 0 0.5
 Egb_n gb_n cm_n vid 0 -0.5
 Itail_n s_n 0 40u
-Vda_n d_n da_cc_nfet_2x4 0
-Vdb_n d_n db_cc_nfet_2x4 0
+Vda_n d_n da_cc_nfet_2x20_l1 0
+Vdb_n d_n db_cc_nfet_2x20_l1 0
 Vd_n d_n 0 1.3
-Xcc_nfet_2x4 da_cc_nfet_2x4 db_cc_nfet_2x4 ga_n gb_n s_n 0 cc_nfet_2x4
+Xcc_nfet_2x20_l1 da_cc_nfet_2x20_l1 db_cc_nfet_2x20_l1 ga_n gb_n s_n 0 cc_nfet_2x20_l1
 
 * PFET PAIR
 Vcm_p cm_p 0 0.3
 Ega_p ga_p cm_p vid 0 0.5
 Egb_p gb_p cm_p vid 0 -0.5
 Itail_p vdd s_p 40u
-Vda_p da_cc_pfet_2x4 d_p 0
-Vdb_p db_cc_pfet_2x4 d_p 0
+Vda_p da_cc_pfet_2x20_l2 d_p 0
+Vdb_p db_cc_pfet_2x20_l2 d_p 0
 Vd_p d_p 0 0.5
-Xcc_pfet_2x4 da_cc_pfet_2x4 db_cc_pfet_2x4 ga_p gb_p s_p vdd cc_pfet_2x4
+Xcc_pfet_2x20_l2 da_cc_pfet_2x20_l2 db_cc_pfet_2x20_l2 ga_p gb_p s_p vdd cc_pfet_2x20_l2
 
 .control
 set num_threads=1
 
 * SWEEP
 * 10 uV steps, with the crossing interpolated between them. The largest offset in
-* 30 mismatch samples of the stand-ins at tt was 11 mV (signoff sim --schematic
-* --samples 30), well inside +-50 mV.
+* 30 mismatch samples of the schematics at tt was 2.2 mV (signoff sim --schematic
+* --samples 30 of 2026-12-22), well inside +-50 mV.
 dc Vid -50m 50m 10u
 let unbalance_n = i(Vda_n) - i(Vdb_n)
 let unbalance_p = i(Vda_p) - i(Vdb_p)
@@ -48,8 +48,8 @@ let offset_n = abs(signed_n)
 let offset_p = abs(signed_p)
 echo "offset_mv = $&offset_n"
 echo "offset_mv = $&offset_p"
-echo "offset_signed_mv_cc_nfet_2x4 = $&signed_n"
-echo "offset_signed_mv_cc_pfet_2x4 = $&signed_p"
+echo "offset_signed_mv_cc_nfet_2x20_l1 = $&signed_n"
+echo "offset_signed_mv_cc_pfet_2x20_l2 = $&signed_p"
 
 * A statistic takes one value a sample, so the larger of the two offsets stands for
 * both. It keeps its sign, because three sigma of a magnitude would read low.

@@ -27,8 +27,8 @@ lappend rfc_catalogue \
 
 # matched pairs, mirrors and slices
 lappend rfc_catalogue \
-    {cc_nfet_2x4         cc_pair {device nfet_01v8 w 2 l 0.5 fingers 4 multiplier 1 dummies 1 ring ptap pattern abba}} \
-    {cc_pfet_2x4         cc_pair {device pfet_01v8 w 2 l 0.5 fingers 4 multiplier 1 dummies 1 ring nwell pattern abba}}
+    {cc_nfet_2x20_l1     cc_pair {device nfet_01v8 w 2 l 1 fingers 20 multiplier 1 dummies 1 ring ptap pattern abba}} \
+    {cc_pfet_2x20_l2     cc_pair {device pfet_01v8 w 2 l 2 fingers 20 multiplier 1 dummies 1 ring nwell pattern abba}}
 lappend rfc_catalogue \
     {cm_nfet_1x4         cascode_mirror {device nfet_01v8 w 2 l 0.5 fingers 2 multiplier 1 dummies 1 ring ptap ratio 4 form plain}} \
     {cm_nfet_ws_1x2      cascode_mirror {device nfet_01v8 w 2 l 0.5 fingers 2 multiplier 1 dummies 1 ring ptap ratio 2 form wide}} \

@@ -109,7 +109,7 @@ pass prerequisites
 at_tt "$deck" "$cells" "$work/balanced.sp"
 simulate "$work/balanced.sp" "$work/balanced.log"
 why=$(log_fault "$work/balanced.log")
-for name in offset_signed_mv_cc_nfet_2x4 offset_signed_mv_cc_pfet_2x4 offset_mc_mv; do
+for name in offset_signed_mv_cc_nfet_2x20_l1 offset_signed_mv_cc_pfet_2x20_l2 offset_mc_mv; do
     [[ -z $why ]] || break
     value=$(figure "$work/balanced.log" "$name" 1 1)
     if [[ $value == !* ]]; then
@@ -121,17 +121,17 @@ done
 [[ -z $why ]] && pass balanced_zero || fail balanced_zero "$why"
 
 # IMBALANCED NFET PAIR
-# Its own cc_nfet_2x4, then every other stand-in.
+# Its own cc_nfet_2x20_l1, then every other stand-in.
 {
     cat "$imbalanced"
-    awk '/^\.subckt cc_nfet_2x4 / { skip = 1 } !skip { print } skip && /^\.ends/ { skip = 0 }' "$cells"
+    awk '/^\.subckt cc_nfet_2x20_l1 / { skip = 1 } !skip { print } skip && /^\.ends/ { skip = 0 }' "$cells"
 } >"$work/imbalanced.spice"
 at_tt "$deck" "$work/imbalanced.spice" "$work/imbalanced.sp"
 simulate "$work/imbalanced.sp" "$work/imbalanced.log"
 simulated=""
 why=$(log_fault "$work/imbalanced.log")
 if [[ -z $why ]]; then
-    simulated=$(figure "$work/imbalanced.log" offset_signed_mv_cc_nfet_2x4 1 1)
+    simulated=$(figure "$work/imbalanced.log" offset_signed_mv_cc_nfet_2x20_l1 1 1)
     unsigned=$(figure "$work/imbalanced.log" offset_mv 2 1)
     if [[ $simulated == !* ]]; then
         why=${simulated#! }
@@ -152,11 +152,12 @@ else
 fi
 
 # HAND CALCULATION
-# Widths of the A and B fingers as drawn in the imbalanced case
+# Widths of the A and B fingers as drawn in the imbalanced case; dummies beside a
+# drain column have their gate on b and are left out
 read -r width_a width_b < <(awk '
-    /^\.subckt cc_nfet_2x4 / { inside = 1; next }
+    /^\.subckt cc_nfet_2x20_l1 / { inside = 1; next }
     inside && /^\.ends/ { inside = 0 }
-    inside && ($2 == "da" || $2 == "db") {
+    inside && (($2 == "da" && $3 == "ga") || ($2 == "db" && $3 == "gb")) {
         for (k = 6; k <= NF; k++) if ($k ~ /^w=/) {
             width = substr($k, 3)
             if (!(($2, width) in seen)) { seen[$2, width] = 1; kinds[$2]++; last[$2] = width }
@@ -166,12 +167,12 @@ read -r width_a width_b < <(awk '
 ' "$imbalanced")
 # Operating point of the balanced pair at the bench's bias
 fingers=$(awk '
-    /^\.subckt cc_nfet_2x4 / { inside = 1; next }
+    /^\.subckt cc_nfet_2x20_l1 / { inside = 1; next }
     inside && /^\.ends/ { exit }
     inside && $2 == "da" && $3 == "ga" { print tolower($1) }
 ' "$cells")
 first_finger=${fingers%%$'\n'*}
-gm_sum=$(for finger in $fingers; do printf '@m.xcc_nfet_2x4.%s.msky130_fd_pr__nfet_01v8[gm] + ' "$finger"; done)
+gm_sum=$(for finger in $fingers; do printf '@m.xcc_nfet_2x20_l1.%s.msky130_fd_pr__nfet_01v8[gm] + ' "$finger"; done)
 {
     head -n 1 "$deck"
     echo ".lib $models tt"
@@ -183,7 +184,7 @@ gm_sum=$(for finger in $fingers; do printf '@m.xcc_nfet_2x4.%s.msky130_fd_pr__nf
 op
 let tail = i(Vda_n) + i(Vdb_n)
 let gm = ${gm_sum% + }
-let weff = @m.xcc_nfet_2x4.$first_finger.msky130_fd_pr__nfet_01v8[weff]
+let weff = @m.xcc_nfet_2x20_l1.$first_finger.msky130_fd_pr__nfet_01v8[weff]
 echo "tail_a = \$&tail"
 echo "gm_s = \$&gm"
 echo "weff_m = \$&weff"

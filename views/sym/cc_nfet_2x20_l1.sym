@@ -3,7 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
-spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path [lindex [lsearch -inline -index 1 -regexp [xschem symbols] (^|/)cc_nfet_2x4.sym$] 1]]]/../spice/cc_nfet_2x4.spice])"
+spice_sym_def="tcleval(.include [file normalize [file dirname [abs_sym_path [lindex [lsearch -inline -index 1 -regexp [xschem symbols] (^|/)cc_nfet_2x20_l1.sym$] 1]]]/../spice/cc_nfet_2x20_l1.spice])"
 }
 V {}
 S {}
