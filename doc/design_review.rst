@@ -18,7 +18,7 @@ Cp 5 pF, RB 5 kohm, pb fixed at 0.85 V and a 100 fF load, at tt and 27 C.
 R16 was found by the pin-grid check (``make check-layout``) on its first run
 over the catalogue. R17 and R18 were found while the pair, mirror and slice
 generators were brought up, by ``signoff run signoff/primitives.toml`` (drc)
-and by the ring check on the new cells.
+and by the ring check on the new cells, and R19 by the pair bench in that run.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +239,20 @@ and by the ring check on the new cells.
        count. Inner taps are allowed.
      - ring check cases inner_taps and gap_behind_tap in
        tests/tcl/ring_check.tcl.
+   * - R19
+     - The first catalogue pairs had 4 fingers of 2/0.5 per device. Their
+       offset over 30 fixed-seed samples at tt was 14.3 mV three sigma
+       (the larger of the two pairs in each sample), against the 5 mV of the
+       stretch row pair_offset_mc. The spread fits about 6.5 mV um (nfet)
+       and 8.7 mV um (pfet) for the offset sigma times the root of the gate
+       area.
+     - low
+     - The pairs are 20 fingers of 2/1 (nfet, 40 um2 per device) and of 2/2
+       (pfet, 80 um2). On the schematics the row read 3.6 mV (signoff sim
+       --schematic --samples 30 of 2026-12-22). The pfet pair is one ABBA
+       row about 118 um long; a cross-quad over two rows would be more
+       compact and is not built.
+     - pair bench, stretch row pair_offset_mc, on the extracted pairs.
 
 Corrected figures
 -----------------
