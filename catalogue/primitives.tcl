@@ -38,3 +38,14 @@ lappend rfc_catalogue \
 # 2/0.15 and the pfet header 4 fingers of the same device.
 lappend rfc_catalogue \
     {sw_pfet_112         switch_slices {device pfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring nwell weights {1 1 2} switch_fingers 4}}
+
+# MiM arrays of 11 x 11 um units, 248.645 fF each from the kit model
+# (2 fF/um2 x (11 + 0.15 um)^2, the same at tt, ss and ff): 2 x 2 is 0.995 pF,
+# 4 x 3 is 2.984 pF and 8 x 5 is 9.946 pF
+lappend rfc_catalogue \
+    {mim_1p              mim_array {device cap_mim_m3_1 w 11 l 11 fingers 2 multiplier 2 dummies 0 ring none}} \
+    {mim_1p_d            mim_array {device cap_mim_m3_1 w 11 l 11 fingers 2 multiplier 2 dummies 1 ring ptap}} \
+    {mim_3p              mim_array {device cap_mim_m3_1 w 11 l 11 fingers 4 multiplier 3 dummies 0 ring none}} \
+    {mim_3p_d            mim_array {device cap_mim_m3_1 w 11 l 11 fingers 4 multiplier 3 dummies 1 ring ptap}} \
+    {mim_10p             mim_array {device cap_mim_m3_1 w 11 l 11 fingers 8 multiplier 5 dummies 0 ring none}} \
+    {mim_10p_d           mim_array {device cap_mim_m3_1 w 11 l 11 fingers 8 multiplier 5 dummies 1 ring ptap}}

@@ -10,6 +10,7 @@ namespace eval rfc {
         cc_pair {device w l fingers multiplier dummies ring pattern}
         cascode_mirror {device w l fingers multiplier dummies ring ratio form}
         switch_slices {device w l fingers multiplier dummies ring weights switch_fingers}
+        mim_array {device w l fingers multiplier dummies ring}
     }
     variable optional_keys
     array set optional_keys {
@@ -18,6 +19,7 @@ namespace eval rfc {
         cc_pair {process}
         cascode_mirror {process}
         switch_slices {process}
+        mim_array {process}
     }
     variable devices
     array set devices {
@@ -25,6 +27,7 @@ namespace eval rfc {
         cc_pair {nfet_01v8 pfet_01v8}
         cascode_mirror {nfet_01v8 pfet_01v8}
         switch_slices {nfet_01v8 pfet_01v8}
+        mim_array {cap_mim_m3_1}
     }
     variable ring_types {none ptap nwell}
     variable process sky130A
@@ -183,5 +186,42 @@ proc rfc::check_switch_slices {params} {
     # the narrower island of a lane is padded with dummies at both ends alike
     if {($value - [dict get $params fingers]) % 2} {
         fail $g switch_fingers "$value and [dict get $params fingers] fingers differ by an odd count"
+    }
+}
+
+proc rfc::check_mim_array {params} {
+    variable devices
+    variable mim_side
+    set g mim_array
+    check_keys $g $params
+
+    set device [dict get $params device]
+    if {$device ni $devices($g)} {
+        fail $g device "unknown device '$device', expected one of $devices($g)"
+    }
+    lassign $mim_side($device) least greatest
+    foreach key {w l} {
+        set value [dict get $params $key]
+        check_on_grain $g $key $value
+        if {$value < $least - 1e-9} {
+            fail $g $key "$value um is below the $device minimum of $least um"
+        }
+        if {$value > $greatest + 1e-9} {
+            fail $g $key "$value um is above the $device maximum of $greatest um"
+        }
+    }
+    foreach key {fingers multiplier} {
+        set value [dict get $params $key]
+        if {![is_count $value] || $value < 1} {
+            fail $g $key "'$value' is not a positive integer"
+        }
+    }
+    set value [dict get $params dummies]
+    if {$value ni {0 1}} {
+        fail $g dummies "'$value' is not 0 or 1 (a ring of dummy units or none)"
+    }
+    set ring [dict get $params ring]
+    if {$ring ni {none ptap}} {
+        fail $g ring "unknown ring type '$ring', expected none or ptap"
     }
 }

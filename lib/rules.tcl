@@ -53,6 +53,12 @@ namespace eval rfc {
         pfet_01v8   {0.42 0.15}
     }
 
+    # MiM unit sides (least, greatest), as the kit's device procedure allows them
+    variable mim_side
+    array set mim_side {
+        cap_mim_m3_1 {2.0 30.0}
+    }
+
     # sky130hd routing tracks: pitch and offset per layer
     variable track
     array set track {

@@ -19,7 +19,14 @@ proc rfc::read_file {path} {
 proc rfc::spice_text {name info} {
     set text ".subckt $name [join [dict get $info ports]]\n"
     set n 0
+    set capacitors 0
     foreach device [dict get $info devices] {
+        # a capacitor is {model top bot w l}, top plate first
+        if {[string match sky130_fd_pr__cap_* [lindex $device 0]]} {
+            lassign $device model top bot w l
+            append text "XC[incr capacitors] $top $bot $model w=$w l=$l\n"
+            continue
+        }
         incr n
         lassign $device model d g s b w l
         append text "XM$n $d $g $s $b $model w=$w l=$l\n"

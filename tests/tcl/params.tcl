@@ -89,6 +89,26 @@ expect_rejected slices_weight_garbled switch_slices [dict replace $slices weight
 expect_rejected slices_odd_difference switch_slices [dict replace $slices switch_fingers 1] switch_fingers
 expect_rejected slices_unknown_key switch_slices [dict merge $slices {header pfet}] header
 
+# MIM ARRAY, REJECTED
+set mim {device cap_mim_m3_1 w 4 l 4 fingers 2 multiplier 1 dummies 0 ring none}
+expect_rejected mim_missing_key mim_array [dict remove $mim multiplier] multiplier
+expect_rejected mim_unknown_key mim_array [dict merge $mim {coverage 60}] coverage
+expect_rejected mim_unknown_device mim_array [dict replace $mim device cap_mim_m3_2] device
+expect_rejected mim_mos_device mim_array [dict replace $mim device nfet_01v8] device
+expect_rejected mim_w_below_min mim_array [dict replace $mim w 1.995] w
+expect_rejected mim_l_below_min mim_array [dict replace $mim l 1.995] l
+expect_rejected mim_w_above_max mim_array [dict replace $mim w 30.005] w
+expect_rejected mim_l_above_max mim_array [dict replace $mim l 30.005] l
+expect_rejected mim_w_off_grain mim_array [dict replace $mim w 4.002] w
+expect_rejected mim_w_garbled mim_array [dict replace $mim w 4um] w
+expect_rejected mim_fingers_zero mim_array [dict replace $mim fingers 0] fingers
+expect_rejected mim_multiplier_zero mim_array [dict replace $mim multiplier 0] multiplier
+expect_rejected mim_multiplier_fraction mim_array [dict replace $mim multiplier 1.5] multiplier
+expect_rejected mim_dummies_two mim_array [dict replace $mim dummies 2] dummies
+expect_rejected mim_dummies_negative mim_array [dict replace $mim dummies -1] dummies
+expect_rejected mim_ring_nwell mim_array [dict replace $mim ring nwell] ring
+expect_rejected mim_process_nokit mim_array [dict merge $mim {process nokit}] process
+
 # JUST INSIDE THE LIMITS
 expect_drawn mos_w_min mos_array [dict replace $mos w 0.42]
 expect_drawn mos_l_min mos_array [dict replace $mos l 0.15]
@@ -105,6 +125,9 @@ expect_drawn mirror_wide cascode_mirror $mirror
 expect_drawn mirror_plain_ring cascode_mirror [dict replace $mirror form plain ratio 1 ring nwell]
 expect_drawn slices_smallest switch_slices $slices
 expect_drawn slices_one_ring switch_slices [dict replace $slices weights 1 ring ptap switch_fingers 4]
+expect_drawn mim_min mim_array [dict replace $mim w 2 l 2 fingers 1]
+expect_drawn mim_max mim_array [dict replace $mim w 30 l 30 fingers 1]
+expect_drawn mim_dummies_ring mim_array [dict replace $mim w 2 l 2 fingers 1 dummies 1 ring ptap]
 
 file delete -force $scratch
 puts END

@@ -36,6 +36,20 @@ The common-centroid pair, the cascode mirror and the switch slices place MOS arr
 | cc_pair | da db ga gb s b | ABBA islands of half the fingers each, abutting on shared tap columns; the sources join below the row, drains and gates of A and B on separate lines |
 | cascode_mirror | iin iout s b (plain), iin iout vcas s b (wide) | mirror devices M1 and M2 in the lower row, cascodes M3 and M4 over them; plain: M1 and M3 are diodes; wide: M1 and M2 take their gate from iin, the cascodes from vcas; ratio is output over input fingers |
 | switch_slices | d g s en0.. x0.. b | per slice k a switch of switch_fingers x weight from rail s to node xk (gate enk) and a device of fingers x weight from xk to the shared drain d (gate g); pfet devices give the header form of the LNA slices |
+| mim_array | top bot, and b with a ptap ring | cap_mim_m3_1 units of w x l um in multiplier rows and fingers columns; bot is the met3 sheet under every unit (pin on met3), top the met4 plates joined across the gaps (pin on met4 above the array); with dummies 1 a ring of dummy units whose top and bottom plates are both tied to bot; in a block the bottom plate goes to the noisier or lower-impedance node |
+
+The MiM arrays are drawn as one met3 bottom plate under all units, which keeps its capacitance to the substrate on bot, where a block's low-impedance node carries it. Each unit's capm contact and met4 plate cover the middle three fifths of its sides, not the whole unit as the kit's device procedure draws it. Magic counts met4 over the capm as met4-to-met3 overlap although the capm shields it, and with the full contact every extracted netlist holding an array would carry about 4 % of capacitance that is not there. The catalogue arrays use 11 x 11 um units of 248.645 fF each by the kit model at tt, ss and ff alike.
+
+| Cell | Units | Dummies, ring | Model (pF) | Extracted at tt (pF) |
+|---|---|---|---|---|
+| mim_1p | 2 x 2 | none | 0.995 | 1.021 |
+| mim_1p_d | 2 x 2 | ring of 12, ptap | 0.995 | 1.025 |
+| mim_3p | 4 x 3 | none | 2.984 | 3.067 |
+| mim_3p_d | 4 x 3 | ring of 18, ptap | 2.984 | 3.072 |
+| mim_10p | 8 x 5 | none | 9.946 | 10.235 |
+| mim_10p_d | 8 x 5 | ring of 30, ptap | 9.946 | 10.241 |
+
+The extracted values are from benches/mim.sp in the signoff run of 2026-12-22, which gave the same figures at ss_hot and ff_cold because no corner of signoff/primitives.limits.toml moves the capacitor parameters. The difference from the model is Magic's remaining met4-to-met3 overlap under the smaller plates and the wiring. With the kit's full contact, 2 x 2 and 7 x 7 arrays of 10 um units came out 4.7 to 5.7 % over the model (Magic ext2spice runs of 2026-12-22). Arrays are extracted with capacitance only ("c", the library default), which also keeps Magic's resistance extraction of large arrays out of the run.
 
 ## Sign-off
 
