@@ -38,3 +38,11 @@ lappend rfc_catalogue \
 # 2/0.15 and the pfet header 4 fingers of the same device.
 lappend rfc_catalogue \
     {sw_pfet_112         switch_slices {device pfet_01v8 w 2 l 0.15 fingers 8 multiplier 1 dummies 1 ring nwell weights {1 1 2} switch_fingers 4}}
+
+# Poly-resistor strings of res_high_po_0p35. From the kit model at tt and 27 C a 5 um
+# segment is 5.94 kohm, so twelve in parallel make the LNA feedback resistor of
+# 495 ohm, and the bias resistor is one 4.06 um segment of 5.00 kohm.
+lappend rfc_catalogue \
+    {rf_lna              res_string {device res_high_po_0p35 w 0.35 l 5 fingers 12 multiplier 1 dummies 1 ring ptap connect parallel}} \
+    {rb_lna              res_string {device res_high_po_0p35 w 0.35 l 4.06 fingers 1 multiplier 1 dummies 1 ring ptap connect series}} \
+    {rs_5seg_taps        res_string {device res_high_po_0p35 w 0.35 l 2 fingers 5 multiplier 1 dummies 1 ring ptap connect series}}

@@ -10,6 +10,7 @@ namespace eval rfc {
         cc_pair {device w l fingers multiplier dummies ring pattern}
         cascode_mirror {device w l fingers multiplier dummies ring ratio form}
         switch_slices {device w l fingers multiplier dummies ring weights switch_fingers}
+        res_string {device w l fingers multiplier dummies ring connect}
     }
     variable optional_keys
     array set optional_keys {
@@ -18,6 +19,7 @@ namespace eval rfc {
         cc_pair {process}
         cascode_mirror {process}
         switch_slices {process}
+        res_string {process}
     }
     variable devices
     array set devices {
@@ -25,6 +27,7 @@ namespace eval rfc {
         cc_pair {nfet_01v8 pfet_01v8}
         cascode_mirror {nfet_01v8 pfet_01v8}
         switch_slices {nfet_01v8 pfet_01v8}
+        res_string {res_high_po_0p35}
     }
     variable ring_types {none ptap nwell}
     variable process sky130A
@@ -183,5 +186,51 @@ proc rfc::check_switch_slices {params} {
     # the narrower island of a lane is padded with dummies at both ends alike
     if {($value - [dict get $params fingers]) % 2} {
         fail $g switch_fingers "$value and [dict get $params fingers] fingers differ by an odd count"
+    }
+}
+
+proc rfc::check_res_string {params} {
+    variable devices
+    variable device_min
+    set g res_string
+    check_keys $g $params
+
+    set device [dict get $params device]
+    if {$device ni $devices($g)} {
+        fail $g device "unknown device '$device', expected one of $devices($g)"
+    }
+    lassign $device_min($device) width lmin
+    set w [dict get $params w]
+    if {![is_number $w] || abs($w - $width) > 1e-9} {
+        fail $g w "'$w' is not the $width um width of $device"
+    }
+    set l [dict get $params l]
+    check_on_grain $g l $l
+    if {$l < $lmin - 1e-9} {
+        fail $g l "$l um is below the $device minimum of $lmin um"
+    }
+    # the body is drawn centred on the segment, so half its length must be on the grain
+    if {[catch {iu [expr {$l / 2.0}]}]} {
+        fail $g l "$l um is not a whole number of [expr {2 * $rfc::grain}] um"
+    }
+    set value [dict get $params fingers]
+    if {![is_count $value] || $value < 1} {
+        fail $g fingers "'$value' is not a positive integer"
+    }
+    set value [dict get $params multiplier]
+    if {$value ne "1"} {
+        fail $g multiplier "'$value' is not supported; only 1 is, so repeat segments with fingers"
+    }
+    set value [dict get $params dummies]
+    if {![is_count $value]} {
+        fail $g dummies "'$value' is not a whole number"
+    }
+    set ring [dict get $params ring]
+    if {$ring ni {none ptap}} {
+        fail $g ring "unknown ring type '$ring', expected none or ptap; the string sits on the substrate"
+    }
+    set connect [dict get $params connect]
+    if {$connect ni {series parallel}} {
+        fail $g connect "unknown connection '$connect', expected series or parallel"
     }
 }

@@ -46,11 +46,15 @@ namespace eval rfc {
         m2.5        0.085
     }
 
-    # device minimums (width, length) of the 1.8 V devices
+    # Device minimums (width, length) of the 1.8 V devices. The 0p35 poly resistor has
+    # a single width. Its body is drawn 0.16 um shorter than l, so at the 0.50 um lmin
+    # of Magic's sky130 device generator the body is 0.34 um long and breaks Magic's
+    # 0.35 um xhrpoly width rule (poly.1a); 0.51 um is the least l that passes.
     variable device_min
     array set device_min {
-        nfet_01v8   {0.42 0.15}
-        pfet_01v8   {0.42 0.15}
+        nfet_01v8        {0.42 0.15}
+        pfet_01v8        {0.42 0.15}
+        res_high_po_0p35 {0.35 0.51}
     }
 
     # sky130hd routing tracks: pitch and offset per layer

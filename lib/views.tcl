@@ -21,11 +21,21 @@ proc rfc::spice_text {name info} {
     set n 0
     foreach device [dict get $info devices] {
         incr n
+        if {[string match sky130_fd_pr__res_* [lindex $device 0]]} {
+            append text [resistor_line $n $device]
+            continue
+        }
         lassign $device model d g s b w l
         append text "XM$n $d $g $s $b $model w=$w l=$l\n"
     }
     append text ".ends\n"
     return $text
+}
+
+# a resistor segment: {model end end substrate l}
+proc rfc::resistor_line {n device} {
+    lassign $device model r0 r1 sub l
+    return "XR$n $r0 $r1 $sub $model l=$l\n"
 }
 
 # Without spice_sym_def, xschem writes an empty .subckt for a symbol that has no

@@ -7,6 +7,8 @@ namespace eval rfc::check {
         mvnnmos scnmos scpmos scpmoshvt npd npass ppu mvnmosesd mvpmosesd}
     # .ext device classes of a MOS; msubckt is the only one the parser reads in full
     variable mos_classes {msubckt fet mosfet asymmetric}
+    # resistor bodies on the active plane; the string's one device is ppolyres
+    variable resistor_layers {ppolyres}
 }
 
 # Magic exits 0 after an error at the top level of a script, so a failed load is
@@ -27,7 +29,7 @@ if {[catch {
 #   device CLASS MODEL x0 y0 x1 y1 PARAMETERS... "SUBSTRATE" "NODE" LENGTH ATTRIBUTES ...
 # with the location box and the parameters in Magic internal units and one triple per
 # terminal, the gate first. Only the class, model and location of a non-MOS device
-# are read.
+# are read; the rest of its line is kept for the resistor reader.
 proc rfc::check::ext_devices {text} {
     variable mos_classes
     set devices {}
@@ -41,6 +43,7 @@ proc rfc::check::ext_devices {text} {
         }
         set device [dict create class $class model $model box [list $x0 $y0 $x1 $y1] line $number]
         if {$class ni $mos_classes} {
+            dict set device rest $rest
             lappend devices $device
             continue
         }
@@ -121,10 +124,13 @@ proc rfc::check::extract_devices {name path} {
 # Rectangles of one gate layer that share an edge form one gate, as in Magic. Returns
 # one dict per gate with its area, doubled area-weighted centre sums and bounding box,
 # in Magic internal units (SCALE of them to one unit of the file).
-proc rfc::check::gate_regions {mag scale} {
+proc rfc::check::gate_regions {mag scale {layers ""}} {
     variable gate_layers
+    if {$layers eq ""} {
+        set layers $gate_layers
+    }
     set regions {}
-    foreach layer $gate_layers {
+    foreach layer $layers {
         set rects {}
         foreach r [rects $mag [list $layer]] {
             set scaled {}
@@ -337,19 +343,135 @@ proc rfc::check::dummy_rule {mos unit} {
     return "$count [expr {$count == 1 ? {row} : {rows}}], dummies at both ends"
 }
 
+# RESISTOR SEGMENTS
+# A resistor line of the .ext is
+#   device rsubckt MODEL x0 y0 x1 y1 PARAMETERS... "SUBSTRATE" "BODY" 0 0 "END" LENGTH ATTRIBUTES "END" LENGTH ATTRIBUTES
+# where the body's own node comes first, as the gate of a MOS does. A segment with
+# both ends on one node still has two end triples, the second of length 0.
+proc rfc::check::resistor_ends {device} {
+    set line [dict get $device line]
+    set tokens [regexp -all -inline {\S+} [dict get $device rest]]
+    set i 0
+    while {$i < [llength $tokens] && [regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} [lindex $tokens $i]]} {
+        incr i
+    }
+    if {![regexp {^"([^"]+)"$} [lindex $tokens $i] -> substrate]} {
+        fail "ext line $line: no substrate node on the resistor"
+    }
+    incr i
+    set triples [lrange $tokens $i end]
+    if {[llength $triples] != 9} {
+        fail "ext line $line: the resistor has [llength $triples] terminal fields, not a body and two ends"
+    }
+    set nodes {}
+    foreach {node length attributes} $triples {
+        if {![regexp {^"([^"]+)"$} $node -> node] || ![string is integer -strict $length]} {
+            fail "ext line $line: unparsed resistor terminal '$node $length $attributes'"
+        }
+        lappend nodes $node
+    }
+    return [dict create substrate $substrate ends [lrange $nodes 1 2]]
+}
+
+# Ties every extracted resistor to the drawn body under its location, as the MOS
+# reader does with gates. A string holds resistors of the rsubckt class only.
+proc rfc::check::resistor_segments {mag devices unit} {
+    variable resistor_layers
+    set scale [expr {[dict get $mag unit_um] / $unit}]
+    if {abs($scale - round($scale)) > 1e-6 || round($scale) < 1} {
+        fail "the file unit [dict get $mag unit_um] um is not a whole number of Magic's $unit um units"
+    }
+    set regions [gate_regions $mag [expr {round($scale)}] $resistor_layers]
+    set claimed [dict create]
+    set found {}
+    foreach device $devices {
+        set class [dict get $device class]
+        set model [dict get $device model]
+        if {$class ne "rsubckt"} {
+            fail "ext line [dict get $device line]: a $class device ($model) in a resistor string"
+        }
+        lassign [dict get $device box] x y
+        set at [format "(%.3f, %.3f) um" [expr {$x * $unit}] [expr {$y * $unit}]]
+        set index -1
+        set i 0
+        foreach region $regions {
+            foreach r [dict get $region rects] {
+                lassign $r x0 y0 x1 y1
+                if {$x0 <= $x && $x + 1 <= $x1 && $y0 <= $y && $y + 1 <= $y1} {
+                    set index $i
+                }
+            }
+            incr i
+        }
+        if {$index < 0} {
+            fail "no drawn resistor body under the $model device at $at"
+        }
+        if {[dict exists $claimed $index]} {
+            fail "two extracted resistors on the body at $at"
+        }
+        dict set claimed $index 1
+        set region [lindex $regions $index]
+        lappend found [dict merge $region [resistor_ends $device] [dict create at $at]]
+    }
+    set i 0
+    foreach region $regions {
+        if {![dict exists $claimed $i]} {
+            lassign [dict get $region box] x0 y0
+            fail [format "the %s body at (%.3f, %.3f) um was not extracted as a device" \
+                [dict get $region layer] [expr {$x0 * $unit}] [expr {$y0 * $unit}]]
+        }
+        incr i
+    }
+    if {$found eq ""} {
+        fail "no resistor segment extracted"
+    }
+    return $found
+}
+
+# Bodies with the same bottom and top edges make a row. The leftmost and rightmost
+# segment of every row must have both ends on b.
+proc rfc::check::resistor_dummy_rule {segments unit} {
+    set rows [dict create]
+    foreach segment $segments {
+        lassign [dict get $segment box] x0 y0 x1 y1
+        dict lappend rows [list $y0 $y1] [list $x0 [dict get $segment ends]]
+    }
+    set problems {}
+    foreach key [lsort -integer -index 0 [dict keys $rows]] {
+        lassign $key y0 y1
+        set row [lsort -integer -index 0 [dict get $rows $key]]
+        set ends {}
+        foreach end {left right} segment [list [lindex $row 0] [lindex $row end]] {
+            lassign [lsort -dictionary [lindex $segment 1]] a b
+            if {$a ne "b" || $b ne "b"} {
+                lappend ends "the $end end segment has its ends on '$a' and '$b'"
+            }
+        }
+        if {$ends ne ""} {
+            lappend problems [format "row at y %.3f to %.3f um: %s, not a dummy on b" \
+                [expr {$y0 * $unit}] [expr {$y1 * $unit}] [join $ends { and }]]
+        }
+    }
+    if {$problems ne ""} {
+        fail [join $problems {; }]
+    }
+    set count [dict size $rows]
+    return "$count [expr {$count == 1 ? {row} : {rows}}] of resistors, dummies at both ends"
+}
+
 # DRIVER
 proc rfc::check::centroid_select {generator params} {
     return [expr {$generator in {cc_pair cascode_mirror res_string}}]
 }
 
 proc rfc::check::centroid_cell {name generator params path} {
-    if {$generator eq "res_string"} {
-        fail "resistor strings are not handled yet"
-    }
     set mag [read_mag $path]
     set devices [extract_devices $name $path]
     # um per Magic internal unit, the unit of the .ext coordinates
     set unit [expr {round([cif scale out] * 1e6) / 1e6}]
+    if {$generator eq "res_string"} {
+        return [resistor_dummy_rule [resistor_segments $mag $devices $unit] $unit]
+    }
     set mos [mos_devices $mag $devices $unit]
     if {$generator eq "cc_pair"} {
         return [pair_rule $mos $unit [dict get $mag unit_um]]

@@ -104,6 +104,32 @@ foreach {case line fragment} [list \
     }} $line $fragment]
 }
 
+# RESISTOR LINES
+# a dummy of rs_5seg_taps as Magic extracted it, with both ends on b
+set resistor_line {device rsubckt sky130_fd_pr__res_high_po_0p35 -35 -184 -34 -183 l=368 "b" "a_n35_n184#" 0 0 "b" 140 30240,1004 "b" 0 0}
+
+check resistor_ends_read {
+    set device [lindex [rfc::check::ext_devices $resistor_line] 0]
+    set ends [rfc::check::resistor_ends $device]
+    expect {[dict get $ends ends] eq {b b}} "ends [dict get $ends ends]"
+    expect {[dict get $ends substrate] eq "b"} "substrate [dict get $ends substrate]"
+    set device [lindex [rfc::check::ext_devices [string map {{"b" 140} {"r1" 70} {"b" 0 0} {"r2" 70 0}} $resistor_line]] 0]
+    set ends [rfc::check::resistor_ends $device]
+    expect {[dict get $ends ends] eq {r1 r2}} "ends [dict get $ends ends]"
+}
+
+foreach {case line fragment} [list \
+    no_substrate  [string map {{"b" "a_} {b "a_}} $resistor_line]       "no substrate node" \
+    one_end       [string range $resistor_line 0 end-8]                 "terminal fields, not a body and two ends" \
+    bad_length    [string map {{140 } {long }} $resistor_line]          "unparsed resistor terminal" \
+] {
+    check resistor_rejects_$case [list apply {{line fragment} {
+        set device [lindex [rfc::check::ext_devices $line] 0]
+        expect {[catch {rfc::check::resistor_ends $device} message]} "accepted '$line'"
+        expect {[string first $fragment $message] >= 0} "no '$fragment' in: $message"
+    }} $line $fragment]
+}
+
 # DRAW THE CASES
 set scratch [file join /tmp rfc-centroid-check-[pid]]
 file delete -force $scratch
@@ -114,7 +140,11 @@ set entries {}
 set passing {}
 foreach case $centroid_case::cases {
     lassign $case name generator rows expected
-    centroid_case::draw $name $rows
+    if {[lsearch -exact -index 0 $centroid_case::resistor_cases $name] >= 0} {
+        centroid_case::draw_resistors $name $rows
+    } else {
+        centroid_case::draw $name $rows
+    }
     cd $mag_dir
     save $name
     cd $here

@@ -89,6 +89,22 @@ expect_rejected slices_weight_garbled switch_slices [dict replace $slices weight
 expect_rejected slices_odd_difference switch_slices [dict replace $slices switch_fingers 1] switch_fingers
 expect_rejected slices_unknown_key switch_slices [dict merge $slices {header pfet}] header
 
+# RESISTOR STRING, REJECTED
+set string {device res_high_po_0p35 w 0.35 l 2 fingers 3 multiplier 1 dummies 1 ring ptap connect series}
+expect_rejected string_unknown_device res_string [dict replace $string device res_high_po_0p69] device
+expect_rejected string_mos_device res_string [dict replace $string device nfet_01v8] device
+expect_rejected string_w_wider res_string [dict replace $string w 0.355] w
+expect_rejected string_w_narrower res_string [dict replace $string w 0.345] w
+expect_rejected string_l_below_min res_string [dict replace $string l 0.5] l
+expect_rejected string_l_half_grain res_string [dict replace $string l 2.005] l
+expect_rejected string_fingers_zero res_string [dict replace $string fingers 0] fingers
+expect_rejected string_multiplier_two res_string [dict replace $string multiplier 2] multiplier
+expect_rejected string_dummies_fraction res_string [dict replace $string dummies 0.5] dummies
+expect_rejected string_ring_nwell res_string [dict replace $string ring nwell] ring
+expect_rejected string_unknown_connect res_string [dict replace $string connect ladder] connect
+expect_rejected string_missing_connect res_string [dict remove $string connect] connect
+expect_rejected string_process_nokit res_string [dict merge $string {process nokit}] process
+
 # JUST INSIDE THE LIMITS
 expect_drawn mos_w_min mos_array [dict replace $mos w 0.42]
 expect_drawn mos_l_min mos_array [dict replace $mos l 0.15]
@@ -105,6 +121,10 @@ expect_drawn mirror_wide cascode_mirror $mirror
 expect_drawn mirror_plain_ring cascode_mirror [dict replace $mirror form plain ratio 1 ring nwell]
 expect_drawn slices_smallest switch_slices $slices
 expect_drawn slices_one_ring switch_slices [dict replace $slices weights 1 ring ptap switch_fingers 4]
+expect_drawn string_l_min res_string [dict replace $string l 0.51]
+expect_drawn string_one_bare res_string [dict replace $string fingers 1 dummies 0 ring none]
+expect_drawn string_even_no_ring res_string [dict replace $string fingers 4 ring none]
+expect_drawn string_parallel res_string [dict replace $string connect parallel dummies 2 l 2.01]
 
 file delete -force $scratch
 puts END

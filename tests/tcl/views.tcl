@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set test_group views
 source [file join $root tests lib harness.tcl]
 source [file join $root catalogue primitives.tcl]
+source [file join $root lib rfcells.tcl]
 
 # PARSERS
 proc spice_ports {text} {
@@ -106,6 +107,20 @@ foreach entry $rfc_catalogue {
             expect {$port in $pins} "no PIN $port"
         }
     }
+}
+
+# SPICE LINES
+# A MOS line keeps its form; a resistor is written with its two ends, substrate and l.
+check spice_mos_line {
+    set text [rfc::spice_text cell {ports {d g s b} devices {{sky130_fd_pr__nfet_01v8 d g s b 2 0.15}}}]
+    expect {$text eq ".subckt cell d g s b\nXM1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends\n"} "got: $text"
+}
+
+check spice_resistor_line {
+    set devices {{sky130_fd_pr__res_high_po_0p35 b b b 5} {sky130_fd_pr__res_high_po_0p35 r0 r1 b 5}}
+    set text [rfc::spice_text cell [dict create ports {r0 r1 b} devices $devices]]
+    set want ".subckt cell r0 r1 b\nXR1 b b b sky130_fd_pr__res_high_po_0p35 l=5\nXR2 r0 r1 b sky130_fd_pr__res_high_po_0p35 l=5\n.ends\n"
+    expect {$text eq $want} "got: $text"
 }
 
 # COMPARISON HELPER

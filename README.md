@@ -27,7 +27,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
 
-Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
+Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. For a resistor string it ties each extracted res_high_po_0p35 to its drawn body and proves that the segments at both ends of every row have both ends on b. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
 
 The common-centroid pair, the cascode mirror and the switch slices place MOS arrays as islands and flatten the result, so every saved cell is flat.
 
@@ -36,6 +36,9 @@ The common-centroid pair, the cascode mirror and the switch slices place MOS arr
 | cc_pair | da db ga gb s b | ABBA islands of half the fingers each, abutting on shared tap columns; the sources join below the row, drains and gates of A and B on separate lines |
 | cascode_mirror | iin iout s b (plain), iin iout vcas s b (wide) | mirror devices M1 and M2 in the lower row, cascodes M3 and M4 over them; plain: M1 and M3 are diodes; wide: M1 and M2 take their gate from iin, the cascodes from vcas; ratio is output over input fingers |
 | switch_slices | d g s en0.. x0.. b | per slice k a switch of switch_fingers x weight from rail s to node xk (gate enk) and a device of fingers x weight from xk to the shared drain d (gate g); pfet devices give the header form of the LNA slices |
+| res_string | r0 r1 .. rN b (series), r0 r1 b (parallel) | res_high_po_0p35 segments side by side at 0.83 um, dummies at both ends with both heads on b, the bodies on the substrate (b) inside a p-tap ring or between two tap columns; series: a serpentine joined on met1 with every joint a tap, r0 and rN at its ends; parallel: all bottom heads on r0 and all top heads on r1 |
+
+A resistor segment is drawn by Magic's own sky130 device procedure and flattened. Its body is 0.16 um shorter than l, and Magic's extraction adds that back. The least l is 0.51 um and not the 0.50 um of the device procedure, because a 0.34 um body breaks Magic's 0.35 um xhrpoly width rule. The strings are extracted with capacitance only, like the MOS arrays, since Magic would add its own xpc contact resistance to the kit's head resistance.
 
 ## Sign-off
 
