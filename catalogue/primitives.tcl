@@ -49,3 +49,11 @@ lappend rfc_catalogue \
     {mim_3p_d            mim_array {device cap_mim_m3_1 w 11 l 11 fingers 4 multiplier 3 dummies 1 ring ptap}} \
     {mim_10p             mim_array {device cap_mim_m3_1 w 11 l 11 fingers 8 multiplier 5 dummies 0 ring none}} \
     {mim_10p_d           mim_array {device cap_mim_m3_1 w 11 l 11 fingers 8 multiplier 5 dummies 1 ring ptap}}
+
+# Poly-resistor strings of res_high_po_0p35. From the kit model at tt and 27 C a 5 um
+# segment is 5.94 kohm, so twelve in parallel make the LNA feedback resistor of
+# 495 ohm, and the bias resistor is one 4.06 um segment of 5.00 kohm.
+lappend rfc_catalogue \
+    {rf_lna              res_string {device res_high_po_0p35 w 0.35 l 5 fingers 12 multiplier 1 dummies 1 ring ptap connect parallel}} \
+    {rb_lna              res_string {device res_high_po_0p35 w 0.35 l 4.06 fingers 1 multiplier 1 dummies 1 ring ptap connect series}} \
+    {rs_5seg_taps        res_string {device res_high_po_0p35 w 0.35 l 2 fingers 5 multiplier 1 dummies 1 ring ptap connect series}}

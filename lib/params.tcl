@@ -11,6 +11,7 @@ namespace eval rfc {
         cascode_mirror {device w l fingers multiplier dummies ring ratio form}
         switch_slices {device w l fingers multiplier dummies ring weights switch_fingers}
         mim_array {device w l fingers multiplier dummies ring}
+        res_string {device w l fingers multiplier dummies ring connect}
     }
     variable optional_keys
     array set optional_keys {
@@ -20,6 +21,7 @@ namespace eval rfc {
         cascode_mirror {process}
         switch_slices {process}
         mim_array {process}
+        res_string {process}
     }
     variable devices
     array set devices {
@@ -28,6 +30,7 @@ namespace eval rfc {
         cascode_mirror {nfet_01v8 pfet_01v8}
         switch_slices {nfet_01v8 pfet_01v8}
         mim_array {cap_mim_m3_1}
+        res_string {res_high_po_0p35}
     }
     variable ring_types {none ptap nwell}
     variable process sky130A
@@ -223,5 +226,51 @@ proc rfc::check_mim_array {params} {
     set ring [dict get $params ring]
     if {$ring ni {none ptap}} {
         fail $g ring "unknown ring type '$ring', expected none or ptap"
+    }
+}
+
+proc rfc::check_res_string {params} {
+    variable devices
+    variable device_min
+    set g res_string
+    check_keys $g $params
+
+    set device [dict get $params device]
+    if {$device ni $devices($g)} {
+        fail $g device "unknown device '$device', expected one of $devices($g)"
+    }
+    lassign $device_min($device) width lmin
+    set w [dict get $params w]
+    if {![is_number $w] || abs($w - $width) > 1e-9} {
+        fail $g w "'$w' is not the $width um width of $device"
+    }
+    set l [dict get $params l]
+    check_on_grain $g l $l
+    if {$l < $lmin - 1e-9} {
+        fail $g l "$l um is below the $device minimum of $lmin um"
+    }
+    # the body is drawn centred on the segment, so half its length must be on the grain
+    if {[catch {iu [expr {$l / 2.0}]}]} {
+        fail $g l "$l um is not a whole number of [expr {2 * $rfc::grain}] um"
+    }
+    set value [dict get $params fingers]
+    if {![is_count $value] || $value < 1} {
+        fail $g fingers "'$value' is not a positive integer"
+    }
+    set value [dict get $params multiplier]
+    if {$value ne "1"} {
+        fail $g multiplier "'$value' is not supported; only 1 is, so repeat segments with fingers"
+    }
+    set value [dict get $params dummies]
+    if {![is_count $value]} {
+        fail $g dummies "'$value' is not a whole number"
+    }
+    set ring [dict get $params ring]
+    if {$ring ni {none ptap}} {
+        fail $g ring "unknown ring type '$ring', expected none or ptap; the string sits on the substrate"
+    }
+    set connect [dict get $params connect]
+    if {$connect ni {series parallel}} {
+        fail $g connect "unknown connection '$connect', expected series or parallel"
     }
 }

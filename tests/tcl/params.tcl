@@ -108,6 +108,21 @@ expect_rejected mim_dummies_two mim_array [dict replace $mim dummies 2] dummies
 expect_rejected mim_dummies_negative mim_array [dict replace $mim dummies -1] dummies
 expect_rejected mim_ring_nwell mim_array [dict replace $mim ring nwell] ring
 expect_rejected mim_process_nokit mim_array [dict merge $mim {process nokit}] process
+# RESISTOR STRING, REJECTED
+set string {device res_high_po_0p35 w 0.35 l 2 fingers 3 multiplier 1 dummies 1 ring ptap connect series}
+expect_rejected string_unknown_device res_string [dict replace $string device res_high_po_0p69] device
+expect_rejected string_mos_device res_string [dict replace $string device nfet_01v8] device
+expect_rejected string_w_wider res_string [dict replace $string w 0.355] w
+expect_rejected string_w_narrower res_string [dict replace $string w 0.345] w
+expect_rejected string_l_below_min res_string [dict replace $string l 0.5] l
+expect_rejected string_l_half_grain res_string [dict replace $string l 2.005] l
+expect_rejected string_fingers_zero res_string [dict replace $string fingers 0] fingers
+expect_rejected string_multiplier_two res_string [dict replace $string multiplier 2] multiplier
+expect_rejected string_dummies_fraction res_string [dict replace $string dummies 0.5] dummies
+expect_rejected string_ring_nwell res_string [dict replace $string ring nwell] ring
+expect_rejected string_unknown_connect res_string [dict replace $string connect ladder] connect
+expect_rejected string_missing_connect res_string [dict remove $string connect] connect
+expect_rejected string_process_nokit res_string [dict merge $string {process nokit}] process
 
 # JUST INSIDE THE LIMITS
 expect_drawn mos_w_min mos_array [dict replace $mos w 0.42]
@@ -128,6 +143,10 @@ expect_drawn slices_one_ring switch_slices [dict replace $slices weights 1 ring 
 expect_drawn mim_min mim_array [dict replace $mim w 2 l 2 fingers 1]
 expect_drawn mim_max mim_array [dict replace $mim w 30 l 30 fingers 1]
 expect_drawn mim_dummies_ring mim_array [dict replace $mim w 2 l 2 fingers 1 dummies 1 ring ptap]
+expect_drawn string_l_min res_string [dict replace $string l 0.51]
+expect_drawn string_one_bare res_string [dict replace $string fingers 1 dummies 0 ring none]
+expect_drawn string_even_no_ring res_string [dict replace $string fingers 4 ring none]
+expect_drawn string_parallel res_string [dict replace $string connect parallel dummies 2 l 2.01]
 
 file delete -force $scratch
 puts END

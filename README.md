@@ -27,7 +27,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
 
-Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
+Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. For a resistor string it ties each extracted res_high_po_0p35 to its drawn body and proves that the segments at both ends of every row have both ends on b. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
 
 The common-centroid pair, the cascode mirror and the switch slices place MOS arrays as islands and flatten the result, so every saved cell is flat.
 
@@ -37,19 +37,9 @@ The common-centroid pair, the cascode mirror and the switch slices place MOS arr
 | cascode_mirror | iin iout s b (plain), iin iout vcas s b (wide) | mirror devices M1 and M2 in the lower row, cascodes M3 and M4 over them; plain: M1 and M3 are diodes; wide: M1 and M2 take their gate from iin, the cascodes from vcas; ratio is output over input fingers |
 | switch_slices | d g s en0.. x0.. b | per slice k a switch of switch_fingers x weight from rail s to node xk (gate enk) and a device of fingers x weight from xk to the shared drain d (gate g); pfet devices give the header form of the LNA slices |
 | mim_array | top bot, and b with a ptap ring | cap_mim_m3_1 units of w x l um in multiplier rows and fingers columns; bot is the met3 sheet under every unit (pin on met3), top the met4 plates joined across the gaps (pin on met4 above the array); with dummies 1 a ring of dummy units whose top and bottom plates are both tied to bot; in a block the bottom plate goes to the noisier or lower-impedance node |
+| res_string | r0 r1 .. rN b (series), r0 r1 b (parallel) | res_high_po_0p35 segments side by side at 0.83 um, dummies at both ends with both heads on b, the bodies on the substrate (b) inside a p-tap ring or between two tap columns; series: a serpentine joined on met1 with every joint a tap, r0 and rN at its ends; parallel: all bottom heads on r0 and all top heads on r1 |
 
-The MiM arrays are drawn as one met3 bottom plate under all units, which keeps its capacitance to the substrate on bot, where a block's low-impedance node carries it. Each unit's capm contact and met4 plate cover the middle three fifths of its sides, not the whole unit as the kit's device procedure draws it. Magic counts met4 over the capm as met4-to-met3 overlap although the capm shields it, and with the full contact every extracted netlist holding an array would carry about 4 % of capacitance that is not there. The catalogue arrays use 11 x 11 um units of 248.645 fF each by the kit model at tt, ss and ff alike.
-
-| Cell | Units | Dummies, ring | Model (pF) | Extracted at tt (pF) |
-|---|---|---|---|---|
-| mim_1p | 2 x 2 | none | 0.995 | 1.021 |
-| mim_1p_d | 2 x 2 | ring of 12, ptap | 0.995 | 1.025 |
-| mim_3p | 4 x 3 | none | 2.984 | 3.067 |
-| mim_3p_d | 4 x 3 | ring of 18, ptap | 2.984 | 3.072 |
-| mim_10p | 8 x 5 | none | 9.946 | 10.235 |
-| mim_10p_d | 8 x 5 | ring of 30, ptap | 9.946 | 10.241 |
-
-The extracted values are from benches/mim.sp in the signoff run of 2026-12-22, which gave the same figures at ss_hot and ff_cold because no corner of signoff/primitives.limits.toml moves the capacitor parameters. The difference from the model is Magic's remaining met4-to-met3 overlap under the smaller plates and the wiring. With the kit's full contact, 2 x 2 and 7 x 7 arrays of 10 um units came out 4.7 to 5.7 % over the model (Magic ext2spice runs of 2026-12-22). Arrays are extracted with capacitance only ("c", the library default), which also keeps Magic's resistance extraction of large arrays out of the run.
+The cells of the catalogue, their extracted figures and the resistor and MiM values at the R and C corners are in doc/primitives.rst.
 
 ## Sign-off
 
