@@ -19,6 +19,7 @@ R16 was found by the pin-grid check (``make check-layout``) on its first run
 over the catalogue. R17 and R18 were found while the pair, mirror and slice
 generators were brought up, by ``signoff run signoff/primitives.toml`` (drc)
 and by the ring check on the new cells, and R19 by the pair bench in that run.
+R20 was found by the MiM bench while the array generator was brought up.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +254,19 @@ and by the ring check on the new cells, and R19 by the pair bench in that run.
        row about 118 um long; a cross-quad over two rows would be more
        compact and is not built.
      - pair bench, stretch row pair_offset_mc, on the extracted pairs.
+   * - R20
+     - With the capm contact and the met4 plate over the whole unit, as the
+       kit's own device procedure draws them, Magic counts the met4 over the
+       capm as met4-to-met3 capacitance (84 aF/um2), although the capm lies
+       between them. The extracted arrays read 4.7 to 5.7 % over the model
+       (scratch runs of the MiM bench), past the 5 % of the stretch row
+       mim_cap for the arrays with dummies.
+     - low
+     - The contact and the met4 plate cover the middle three fifths of each
+       side of a unit. The cost is fewer via3 cuts and a longer path through
+       the capm to the contact, whose resistance neither the kit model nor
+       Magic gives. About 3 % of the same overcount remains.
+     - mim bench, stretch row mim_cap; tests/sh/mim_cap_hand.sh.
 
 Corrected figures
 -----------------
