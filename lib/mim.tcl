@@ -1,8 +1,4 @@
 # MIM CAPACITOR ARRAY
-# Units of cap_mim_m3_1 in rows (multiplier) and columns (fingers) on one met3
-# sheet, which is the bottom plate of every unit. The top plates are joined on met4
-# and leave the array through one column gap above it.
-
 namespace eval rfc {
     variable mim_models
     array set mim_models {
@@ -11,6 +7,9 @@ namespace eval rfc {
 }
 
 proc rfc::mim_array {name params} {
+    # Units of cap_mim_m3_1 in rows (multiplier) and columns (fingers) on one met3
+    # sheet, which is the bottom plate of every unit. The top plates are joined on met4
+    # and leave the array through one column gap above it.
     variable mim_models
     check_mim_array $params
     dict with params {}

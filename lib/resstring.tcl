@@ -1,9 +1,4 @@
 # POLY-RESISTOR STRING
-# Segments of the kit's res_high_po_0p35 stand side by side at the pitch of the kit's
-# own multi-segment layout, with their heads at the top and bottom. Each segment is
-# drawn once by Magic's sky130 device procedure, placed as often as needed and
-# flattened, so the saved cell is flat.
-
 namespace eval rfc {
     variable res_layers
     array set res_layers {
@@ -48,6 +43,10 @@ proc rfc::res_segment_nets {t dummies fingers connect} {
 }
 
 proc rfc::res_string {name params} {
+    # Segments of the kit's res_high_po_0p35 stand side by side at the pitch of the kit's
+    # own multi-segment layout, with their heads at the top and bottom. Each segment is
+    # drawn once by Magic's sky130 device procedure, placed as often as needed and
+    # flattened, so the saved cell is flat.
     variable res_layers
     variable res_pitch
     variable res_head

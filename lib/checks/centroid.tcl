@@ -197,6 +197,31 @@ proc rfc::check::bounds {a b} {
                  [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
 }
 
+# Magic's extraction unit in file units, a whole number
+proc rfc::check::file_scale {mag unit} {
+    set scale [expr {[dict get $mag unit_um] / $unit}]
+    if {abs($scale - round($scale)) > 1e-6 || round($scale) < 1} {
+        fail "the file unit [dict get $mag unit_um] um is not a whole number of Magic's $unit um units"
+    }
+    return [expr {round($scale)}]
+}
+
+# index of the drawn region holding the unit square at (x, y), or -1
+proc rfc::check::region_under {regions x y} {
+    set index -1
+    set i 0
+    foreach region $regions {
+        foreach r [dict get $region rects] {
+            lassign $r x0 y0 x1 y1
+            if {$x0 <= $x && $x + 1 <= $x1 && $y0 <= $y && $y + 1 <= $y1} {
+                set index $i
+            }
+        }
+        incr i
+    }
+    return $index
+}
+
 # MOS DEVICES
 # Ties every extracted MOS to the drawn gate under its location, which gives the
 # gate's real extent and orientation; the location alone is only the gate's
@@ -204,28 +229,15 @@ proc rfc::check::bounds {a b} {
 # must equal the extracted l times w.
 proc rfc::check::mos_devices {mag devices unit} {
     variable mos_classes
-    set scale [expr {[dict get $mag unit_um] / $unit}]
-    if {abs($scale - round($scale)) > 1e-6 || round($scale) < 1} {
-        fail "the file unit [dict get $mag unit_um] um is not a whole number of Magic's $unit um units"
-    }
-    set regions [gate_regions $mag [expr {round($scale)}]]
+    set scale [file_scale $mag $unit]
+    set regions [gate_regions $mag $scale]
     set claimed [dict create]
     set found {}
     foreach device $devices {
         if {[dict get $device class] ni $mos_classes} continue
         lassign [dict get $device box] x y
         set at [format "(%.3f, %.3f) um" [expr {$x * $unit}] [expr {$y * $unit}]]
-        set index -1
-        set i 0
-        foreach region $regions {
-            foreach r [dict get $region rects] {
-                lassign $r x0 y0 x1 y1
-                if {$x0 <= $x && $x + 1 <= $x1 && $y0 <= $y && $y + 1 <= $y1} {
-                    set index $i
-                }
-            }
-            incr i
-        }
+        set index [region_under $regions $x $y]
         if {$index < 0} {
             fail "no drawn gate under the [dict get $device model] device at $at"
         }
@@ -377,11 +389,8 @@ proc rfc::check::resistor_ends {device} {
 # reader does with gates. A string holds resistors of the rsubckt class only.
 proc rfc::check::resistor_segments {mag devices unit} {
     variable resistor_layers
-    set scale [expr {[dict get $mag unit_um] / $unit}]
-    if {abs($scale - round($scale)) > 1e-6 || round($scale) < 1} {
-        fail "the file unit [dict get $mag unit_um] um is not a whole number of Magic's $unit um units"
-    }
-    set regions [gate_regions $mag [expr {round($scale)}] $resistor_layers]
+    set scale [file_scale $mag $unit]
+    set regions [gate_regions $mag $scale $resistor_layers]
     set claimed [dict create]
     set found {}
     foreach device $devices {
@@ -392,17 +401,7 @@ proc rfc::check::resistor_segments {mag devices unit} {
         }
         lassign [dict get $device box] x y
         set at [format "(%.3f, %.3f) um" [expr {$x * $unit}] [expr {$y * $unit}]]
-        set index -1
-        set i 0
-        foreach region $regions {
-            foreach r [dict get $region rects] {
-                lassign $r x0 y0 x1 y1
-                if {$x0 <= $x && $x + 1 <= $x1 && $y0 <= $y && $y + 1 <= $y1} {
-                    set index $i
-                }
-            }
-            incr i
-        }
+        set index [region_under $regions $x $y]
         if {$index < 0} {
             fail "no drawn resistor body under the $model device at $at"
         }

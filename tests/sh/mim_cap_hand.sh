@@ -1,6 +1,4 @@
 # SET-UP
-# signoff extract reads the built layout (build/gds/CELL.gds, from make) and the
-# committed schematic (views/spice/CELL.spice), so make must have run first.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d /tmp/rfc-mim-XXXXXX)
@@ -8,6 +6,7 @@ trap 'rm -rf "$work"' EXIT
 combined=${PDK_ROOT:-/nonexistent}/sky130A/libs.tech/combined
 models=$combined/sky130.lib.spice
 cell=mim_10p_d
+# signoff extract reads the built layout (from make) and the committed schematic
 layout=$root/build/gds/$cell.gds
 schematic=$root/views/spice/$cell.spice
 netlist=$root/build/extracted/$cell.spice
@@ -16,32 +15,10 @@ frequency=1e6
 pass() { echo "PASS mim_cap_hand.$1"; }
 fail() { echo "FAIL mim_cap_hand.$1: $2"; }
 
-# ngspice started as signoff starts it, reading nothing from HOME
-cat >"$work/.spiceinit" <<EOF
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-EOF
-
-simulate() {
-    (cd "$work" && HOME=$work SPICE_USERINIT_DIR=$work OMP_NUM_THREADS=1 timeout 60 ngspice -b "$1") >"$2" 2>&1
-}
-
-# empty when LOG holds a finished run with no error
-log_fault() {
-    [[ -s $1 ]] || { echo "no ngspice output"; return; }
-    local bad
-    bad=$(grep -m 1 -iE '^[[:space:]]*(error|fatal)|failed!|warning from checkvalid|timestep too small|unable to open|no such|aborted' "$1")
-    if [[ -n $bad ]]; then
-        echo "ngspice: $bad"
-    elif ! grep -q 'Doing analysis at TEMP' "$1"; then
-        echo "ngspice ran no analysis"
-    fi
-}
+source "$root/tests/lib/ngspice.sh"
 
 # the one positive value printed as "NAME = number" in LOG, or "! why"
-figure() {
+positive_figure() {
     awk -v name="$2" '
         $1 == name && $2 == "=" {
             n++
@@ -188,7 +165,7 @@ bad=""
 
 : >"$work/empty.log"
 printf 'Doing analysis at TEMP = 27.000000\nError: no such vector i(vbot)\narray_ff = nan\n' >"$work/garbled.log"
-[[ -n $(log_fault "$work/empty.log") && -n $(log_fault "$work/garbled.log") && $(figure "$work/garbled.log" array_ff) == !* ]] \
+[[ -n $(log_fault "$work/empty.log") && -n $(log_fault "$work/garbled.log") && $(positive_figure "$work/garbled.log" array_ff) == !* ]] \
     && pass checker_rejects_bad_log || fail checker_rejects_bad_log "an empty or garbled log was accepted"
 
 # PREREQUISITES
@@ -263,7 +240,7 @@ EOF
     why=$(log_fault "$work/hand.log")
 fi
 if [[ -z $why ]]; then
-    simulated=$(figure "$work/hand.log" array_ff)
+    simulated=$(positive_figure "$work/hand.log" array_ff)
     [[ $simulated == !* ]] && why=${simulated#! }
 fi
 if [[ -n $why ]]; then
