@@ -324,23 +324,23 @@ proc rfc::check::pair_rule {mos unit step} {
 }
 
 # DUMMY RULE
-# Gates with the same bottom and top edges make a row. The leftmost and rightmost
-# device of every row must have its gate on b.
-proc rfc::check::dummy_rule {mos unit} {
+# Parts with the same bottom and top edges make a row. ENTRIES are {y0 y1 x0 ok why},
+# ok being 1 for a dummy; the leftmost and rightmost entry of every row must be.
+proc rfc::check::row_ends_rule {entries unit part rows_word} {
     set rows [dict create]
-    foreach device $mos {
-        lassign [dict get $device box] x0 y0 x1 y1
-        dict lappend rows [list $y0 $y1] [list $x0 [dict get $device gate]]
+    foreach entry $entries {
+        lassign $entry y0 y1 x0 ok why
+        dict lappend rows [list $y0 $y1] [list $x0 $ok $why]
     }
     set problems {}
     foreach key [lsort -integer -index 0 [dict keys $rows]] {
         lassign $key y0 y1
         set row [lsort -integer -index 0 [dict get $rows $key]]
         set ends {}
-        foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
-            set gate [lindex $device 1]
-            if {$gate ne "b"} {
-                lappend ends "the $end end has its gate on '$gate'"
+        foreach end {left right} entry [list [lindex $row 0] [lindex $row end]] {
+            lassign $entry x0 ok why
+            if {!$ok} {
+                lappend ends "the $end $part $why"
             }
         }
         if {$ends ne ""} {
@@ -352,7 +352,18 @@ proc rfc::check::dummy_rule {mos unit} {
         fail [join $problems {; }]
     }
     set count [dict size $rows]
-    return "$count [expr {$count == 1 ? {row} : {rows}}], dummies at both ends"
+    return "$count [expr {$count == 1 ? {row} : {rows}}]$rows_word, dummies at both ends"
+}
+
+# A MOS dummy has its gate on b.
+proc rfc::check::dummy_rule {mos unit} {
+    set entries {}
+    foreach device $mos {
+        lassign [dict get $device box] x0 y0 x1 y1
+        set gate [dict get $device gate]
+        lappend entries [list $y0 $y1 $x0 [expr {$gate eq "b"}] "has its gate on '$gate'"]
+    }
+    return [row_ends_rule $entries $unit end ""]
 }
 
 # RESISTOR SEGMENTS
@@ -427,35 +438,16 @@ proc rfc::check::resistor_segments {mag devices unit} {
     return $found
 }
 
-# Bodies with the same bottom and top edges make a row. The leftmost and rightmost
-# segment of every row must have both ends on b.
+# A dummy segment has both ends on b.
 proc rfc::check::resistor_dummy_rule {segments unit} {
-    set rows [dict create]
+    set entries {}
     foreach segment $segments {
         lassign [dict get $segment box] x0 y0 x1 y1
-        dict lappend rows [list $y0 $y1] [list $x0 [dict get $segment ends]]
+        lassign [lsort -dictionary [dict get $segment ends]] one two
+        lappend entries [list $y0 $y1 $x0 [expr {$one eq "b" && $two eq "b"}] \
+            "has its ends on '$one' and '$two'"]
     }
-    set problems {}
-    foreach key [lsort -integer -index 0 [dict keys $rows]] {
-        lassign $key y0 y1
-        set row [lsort -integer -index 0 [dict get $rows $key]]
-        set ends {}
-        foreach end {left right} segment [list [lindex $row 0] [lindex $row end]] {
-            lassign [lsort -dictionary [lindex $segment 1]] a b
-            if {$a ne "b" || $b ne "b"} {
-                lappend ends "the $end end segment has its ends on '$a' and '$b'"
-            }
-        }
-        if {$ends ne ""} {
-            lappend problems [format "row at y %.3f to %.3f um: %s, not a dummy on b" \
-                [expr {$y0 * $unit}] [expr {$y1 * $unit}] [join $ends { and }]]
-        }
-    }
-    if {$problems ne ""} {
-        fail [join $problems {; }]
-    }
-    set count [dict size $rows]
-    return "$count [expr {$count == 1 ? {row} : {rows}}] of resistors, dummies at both ends"
+    return [row_ends_rule $entries $unit "end segment" " of resistors"]
 }
 
 # DRIVER

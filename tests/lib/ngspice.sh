@@ -1,7 +1,4 @@
 # NGSPICE FOR THE BENCH TESTS
-# The sourcing script sets work (its scratch folder) and models (the combined
-# sky130 library) first.
-
 # ngspice started as signoff starts it, reading nothing from HOME
 cat >"$work/.spiceinit" <<EOF
 set num_threads=1
@@ -11,6 +8,7 @@ set ngbehavior=hsa
 EOF
 
 # DECK with the tt models and NETLIST in place of the cells that signoff supplies
+# (work and models are set by the sourcing script)
 at_tt() {
     {
         head -n 1 "$1"
