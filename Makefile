@@ -1,7 +1,9 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 
-.PHONY: all views gds test tests check-layout signoff clean
+CHARACT = charact/tables.tcl charact/device.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml
+
+.PHONY: all views gds test tests check-layout signoff charact clean
 
 all: build/.views gds
 
@@ -22,7 +24,15 @@ views: build/.views
 		cp build/$$kind/*.$$kind views/$$kind/; \
 	done
 
-tests:
+# device tables per corner, one ngspice thread per run, spread over the cores
+charact: build/charact/.tables
+
+build/charact/.tables: $(CHARACT)
+	rm -rf build/charact
+	tclsh charact/tables.tcl
+	touch $@
+
+tests: build/charact/.tables
 	tests/run
 
 # Ring closure and tap pitch, pins on the routing grid, centroids and dummies. Magic exits 0 after a

@@ -21,6 +21,7 @@ proc rfc::mos_column_net {c dummies fingers} {
 
 proc rfc::mos_array {name params {island 0}} {
     variable mos_layers
+    variable gate_bar
     check_mos_array $params
     dict with params {}
     set lay $mos_layers($device)
@@ -40,9 +41,9 @@ proc rfc::mos_array {name params {island 0}} {
 
     # vertical stack above the diffusion, mirrored below
     set endcap     [iu [r poly.8]]
-    set bar_top    [iu 0.51]
-    set pc_lo      [iu 0.26]
-    set pc_hi      [iu 0.43]
+    set bar_top    [iu $gate_bar(bar_top)]
+    set pc_lo      [iu $gate_bar(contact_low)]
+    set pc_hi      [iu $gate_bar(contact_high)]
     set pad_lo     [iu 0.185]
     set pad_hi     [iu 0.505]
     set dbar_lo    [iu 0.72]

@@ -72,6 +72,15 @@ namespace eval rfc {
         met4 {0.92 0.46}
     }
 
+    # Gate bar of a mos_array row: the poly bar and its contact row, as distances from
+    # the diffusion edge. The gate-resistance model reads the same values.
+    variable gate_bar
+    array set gate_bar {
+        bar_top      0.51
+        contact_low  0.26
+        contact_high 0.43
+    }
+
     # tap contact pitch along a ring, centre to centre
     variable ring_pitch 0.40
 

@@ -1,0 +1,472 @@
+# DEVICE TABLES
+# Kit nfet_01v8 and pfet_01v8 per um of width against drain current density, one table
+# per device, length and corner, measured by ngspice on one 2 um finger at the LNA's
+# drain voltage. Run as a script to build every table; source it for rfc::read_table and
+# rfc::device_at.
+
+namespace eval rfc::charact {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+
+    # drain voltage magnitude at the LNA's operating point (Mn about 0.5 V, Mp about 0.95 V)
+    variable devices {
+        nfet_01v8 {vds 0.5 sign -1}
+        pfet_01v8 {vds 0.95 sign 1}
+    }
+    variable lengths {0.15 0.3}
+    variable finger_width 2
+    variable frequency 915e6
+    variable densities {0.01 0.03 0.1 0.3 1 2 3 5 7 10 12 15 20 30 50 70 100 150 200}
+    variable boltzmann 1.380649e-23
+    variable columns {
+        density_ua_um vgs_v vth_v vdsat_v gm_s_um gds_s_um gmb_s_um
+        cgg_f_um cgs_f_um cgd_f_um cdb_f_um sid_a2hz_um sid_flicker_a2hz_um sid_channel_a2hz_um
+    }
+}
+
+proc rfc::charact::table_name {device length corner} {
+    return "${device}_l[string map {. p} $length]_$corner"
+}
+
+proc rfc::charact::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "charact: PDK_ROOT is not set"
+    }
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} {
+        error "charact: no model library $lib"
+    }
+    return $lib
+}
+
+# DECK
+proc rfc::charact::deck {device length corner_name corner} {
+    variable here
+    variable devices
+    variable finger_width
+    variable frequency
+    variable densities
+    if {![dict exists $devices $device]} {
+        error "charact: unknown device $device"
+    }
+    set vdd [dict get $corner vdd]
+    set vds [dict get $devices $device vds]
+    set sign [dict get $devices $device sign]
+    set inner "m.xdut.msky130_fd_pr__$device"
+
+    # nfet: source on 0, drain at vds; pfet: source on vdd, drain vds below it
+    if {$device eq "nfet_01v8"} {
+        set vsource 0
+        set vdrain $vds
+    } else {
+        set vsource $vdd
+        set vdrain [expr {$vdd - $vds}]
+    }
+    set id_expression [expr {$sign < 0 ? "-i(vsense)" : "i(vsense)"}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+
+    # half of a source/drain column of lib/mos.tcl on each side
+    set half_column [expr {([rfc::r licon.1] + 2 * [rfc::r licon.11]) / 2.0}]
+    set area [format %.4g [expr {$finger_width * $half_column}]]
+    set perimeter [format %.4g [expr {2 * $half_column}]]
+
+    set points {}
+    set k 0
+    foreach density $densities {
+        incr k
+        set target [expr {$density * 1e-6 * $finger_width}]
+        append points [string map [list @K@ $k @TARGET@ $target @F@ $frequency @OMEGA@ $omega @M@ $inner] {
+setplot dc1
+let target = @TARGET@ - (@TARGET@ - top) * (@TARGET@ gt top)
+set level = $&target
+meas dc vg_@K@ find v(g) when id=$level
+set gate = $&vg_@K@
+alter vgate dc = $gate
+op
+echo "point @K@ @TARGET@ $gate $&@@M@[id] $&@@M@[vth] $&@@M@[vdsat] $&@@M@[gm] $&@@M@[gds] $&@@M@[gmbs]"
+ac lin 1 @F@ @F@
+let cgg = -imag(i(vgate)) / @OMEGA@
+set gate_capacitance = $&cgg
+alter vgate ac = 0
+alter vdrain ac = 1
+ac lin 1 @F@ @F@
+let cgd = imag(i(vgate)) / @OMEGA@
+let cdd = -imag(i(vsense)) / @OMEGA@
+alter vdrain ac = 0
+alter vgate ac = 1
+echo "caps @K@ $gate_capacitance $&cgd $&cdd"
+noise v(out) vgate lin 1 @F@ @F@ 1
+let flicker = onoise.@M@.1overf
+let channel = onoise.@M@.id
+echo "noise @K@ $&onoise_spectrum $&flicker $&channel"
+}]
+    }
+
+    set template [rfc::charact::read_file [file join $here device.sp]]
+    return [string map [list @LIB@ [models] @PROCESS@ [dict get $corner process] \
+        @TEMP@ [dict get $corner temp] @VDRAIN@ $vdrain @VSOURCE@ $vsource @VDD@ $vdd \
+        @DEVICE@ $device @W@ $finger_width @L@ $length @AREA@ $area @PERIMETER@ $perimeter @ID@ $id_expression \
+        @POINTS@ [string trim $points]] $template]
+}
+
+proc rfc::charact::read_file {path} {
+    if {![file readable $path]} {
+        error "charact: no file $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc rfc::charact::is_number {value} {
+    return [string is double -strict $value]
+}
+
+# LOG TO TABLE
+# Every density gets exactly one point, caps and noise line. A density that the gate
+# sweep up to vdd does not reach is measured at the sweep's top, and the table lists it
+# as beyond vdd. Anything ngspice prints as an error fails the table.
+proc rfc::charact::parse_log {path device length corner_name corner} {
+    variable densities
+    variable finger_width
+    set text [read_file $path]
+    foreach pattern {{(?i)^\s*(error|fatal)} {failed!} {(?i)timestep too small} {(?i)aborted}} {
+        if {[regexp -line -- $pattern $text line]} {
+            error "charact: $path: ngspice reports '[string trim $line]'"
+        }
+    }
+    if {![string match "*Doing analysis at TEMP*" $text]} {
+        error "charact: $path: ngspice ran no analysis"
+    }
+
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(point|caps|noise) ([0-9]+)(.*)$} $line -> kind k rest]} {
+            continue
+        }
+        set values [string trim $rest]
+        set want [dict get {point 8 caps 3 noise 3} $kind]
+        if {[llength $values] != $want} {
+            error "charact: $path: garbled line '$line'"
+        }
+        foreach value $values {
+            if {![is_number $value]} {
+                error "charact: $path: garbled line '$line'"
+            }
+        }
+        if {[dict exists $found $k $kind]} {
+            error "charact: $path: two $kind lines for point $k"
+        }
+        dict set found $k $kind $values
+    }
+
+    set rows {}
+    set beyond {}
+    set k 0
+    set W $finger_width
+    foreach density $densities {
+        incr k
+        foreach kind {point caps noise} {
+            if {![dict exists $found $k $kind]} {
+                error "charact: $path: no $kind line for $density uA/um"
+            }
+        }
+        lassign [dict get $found $k point] target vg id vth vdsat gm gds gmb
+        lassign [dict get $found $k caps] cgg cgd cdd
+        lassign [dict get $found $k noise] total flicker channel
+        set id [expr {abs($id)}]
+        if {abs($target - $density * 1e-6 * $W) > 1e-9 * $target} {
+            error "charact: $path: point $k is for $target A, not $density uA/um"
+        }
+        if {$id < 0.998 * $target} {
+            lappend beyond $density
+            continue
+        }
+        if {$id > 1.002 * $target || $gm <= 0 || $cgg <= 0} {
+            error "charact: $path: point $k has id $id A for $target A, gm $gm, cgg $cgg"
+        }
+        set vgs [expr {$device eq "nfet_01v8" ? $vg : [dict get $corner vdd] - $vg}]
+        lappend rows [list [expr {$id / $W * 1e6}] $vgs [expr {abs($vth)}] [expr {abs($vdsat)}] \
+            [expr {$gm / $W}] [expr {$gds / $W}] [expr {abs($gmb) / $W}] \
+            [expr {$cgg / $W}] [expr {($cgg - $cgd) / $W}] [expr {$cgd / $W}] \
+            [expr {($cdd - $cgd) / $W}] [expr {$total * $total / $W}] \
+            [expr {$flicker * $flicker / $W}] [expr {$channel * $channel / $W}]]
+    }
+    if {[llength $rows] < 2} {
+        error "charact: $path: fewer than two densities measured"
+    }
+    return [dict create rows $rows beyond $beyond]
+}
+
+proc rfc::charact::format_row {row} {
+    set out {}
+    foreach value $row {
+        lappend out [format %.6g $value]
+    }
+    return $out
+}
+
+proc rfc::charact::write_table {path device length corner_name corner parsed} {
+    variable devices
+    variable finger_width
+    variable frequency
+    variable columns
+    set f [open $path w]
+    puts $f "# Generated by charact/tables.tcl from ngspice; rebuild with make charact."
+    puts $f "device $device"
+    puts $f "length_um $length"
+    puts $f "corner $corner_name"
+    puts $f "process [dict get $corner process]"
+    puts $f "temp_c [dict get $corner temp]"
+    puts $f "vdd_v [dict get $corner vdd]"
+    puts $f "vds_v [dict get $devices $device vds]"
+    puts $f "finger_width_um $finger_width"
+    puts $f "frequency_hz $frequency"
+    puts $f "beyond_vdd_ua_um {[dict get $parsed beyond]}"
+    puts $f "columns {[regsub -all {\s+} [string trim $columns] " "]}"
+    puts $f "rows {"
+    foreach row [dict get $parsed rows] {
+        puts $f "    {[format_row $row]}"
+    }
+    puts $f "}"
+    close $f
+}
+
+# TABLE READER
+proc rfc::read_table {path} {
+    set columns $rfc::charact::columns
+    if {![file readable $path]} {
+        error "charact: no table $path"
+    }
+    set text [rfc::charact::read_file $path]
+    if {[catch {dict size $text}]} {
+        error "charact: table $path is not a Tcl dict"
+    }
+    foreach key {device length_um corner temp_c vdd_v vds_v frequency_hz beyond_vdd_ua_um columns rows} {
+        if {![dict exists $text $key]} {
+            error "charact: table $path has no $key"
+        }
+    }
+    if {[dict get $text columns] ne [string trim [regsub -all {\s+} $columns " "]]} {
+        error "charact: table $path has columns [dict get $text columns], not those of this reader"
+    }
+    set line_number 0
+    set previous 0
+    foreach row [split [string trim [dict get $text rows]] \n] {
+        incr line_number
+        set row [string trim $row]
+        if {![regexp {^\{(.*)\}$} $row -> body] || [llength $body] != [llength $columns]} {
+            error "charact: table $path row $line_number is garbled: $row"
+        }
+        foreach value $body {
+            if {![rfc::charact::is_number $value]} {
+                error "charact: table $path row $line_number is garbled: $row"
+            }
+        }
+        if {[lindex $body 0] <= $previous} {
+            error "charact: table $path row $line_number is not above the density before it"
+        }
+        set previous [lindex $body 0]
+    }
+    if {$line_number < 2} {
+        error "charact: table $path holds fewer than two rows"
+    }
+    return $text
+}
+
+# DEVICE AT A CURRENT DENSITY
+# Columns interpolated linearly in the logarithm of the density, then scaled to the
+# width. Adds gm/ID, fT and gamma (channel noise over 4kT gm, the gamma/alpha of the
+# dissertation's equation 2-31) at the corner temperature.
+proc rfc::device_at {directory device length corner density width} {
+    foreach {name value} [list density $density width $width] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "charact: $name $value refused, it must be above zero"
+        }
+    }
+    set path [file join $directory [rfc::charact::table_name $device $length $corner].tcl]
+    set table [rfc::read_table $path]
+    set rows [string trim [dict get $table rows]]
+    set rows [lmap row [split $rows \n] {lindex [string trim $row] 0}]
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    # the measured end rows sit within 0.1 % of their nominal densities
+    if {$density < $low && $density >= 0.999 * $low} {
+        set density $low
+    }
+    if {$density > $high && $density <= 1.001 * $high} {
+        set density $high
+    }
+    if {$density < $low || $density > $high} {
+        set note ""
+        if {[llength [dict get $table beyond_vdd_ua_um]] > 0} {
+            set note ", and [dict get $table beyond_vdd_ua_um] uA/um need |VGS| above vdd"
+        }
+        error "charact: density $density uA/um is outside $path ($low to $high uA/um$note)"
+    }
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 0] >= $density} {
+            break
+        }
+    }
+    set a [lindex $rows [expr {$i - 1}]]
+    set b [lindex $rows $i]
+    set t [expr {log(double($density) / [lindex $a 0]) / log(double([lindex $b 0]) / [lindex $a 0])}]
+
+    set result [dict create device $device length_um $length corner $corner \
+        temp_c [dict get $table temp_c] density_ua_um $density width_um $width]
+    set index 0
+    foreach column $rfc::charact::columns {
+        set value [expr {[lindex $a $index] + $t * ([lindex $b $index] - [lindex $a $index])}]
+        if {$index > 0} {
+            regsub {_um$} $column {} name
+            if {$name ne $column} {
+                set value [expr {$value * $width}]
+            }
+            dict set result $name $value
+        }
+        incr index
+    }
+    set id [expr {$density * 1e-6 * $width}]
+    set gm [dict get $result gm_s]
+    set kelvin [expr {[dict get $table temp_c] + 273.15}]
+    dict set result id_a $id
+    dict set result gm_id [expr {$gm / $id}]
+    dict set result ft_hz [expr {$gm / (2 * acos(-1) * [dict get $result cgg_f])}]
+    dict set result gamma [expr {[dict get $result sid_channel_a2hz] / (4 * $rfc::charact::boltzmann * $kelvin * $gm)}]
+    return $result
+}
+
+# RUN POOL
+# ngspice runs in its own scratch folder, one thread each, jobs at a time.
+proc rfc::charact::run_all {runs jobs} {
+    variable pending
+    variable running 0
+    variable failures {}
+    set pending $runs
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $pending] > 0} {
+            set run [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            lassign $run folder deck log
+            set command [list sh -c {cd "$1" && HOME="$1" SPICE_USERINIT_DIR="$1" OMP_NUM_THREADS=1 exec timeout 600 ngspice -b "$2" >"$3" 2>&1} sh $folder $deck $log]
+            set channel [open |$command r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list rfc::charact::finished $channel $log]
+            incr running
+        }
+        vwait rfc::charact::running
+    }
+    return $failures
+}
+
+proc rfc::charact::finished {channel log} {
+    variable running
+    variable failures
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$log: ngspice failed ([string trim $message])"
+    }
+    incr running -1
+}
+
+proc rfc::charact::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc rfc::charact::main {argv} {
+    variable root
+    variable devices
+    variable lengths
+    set out [file join $root build charact]
+    set limits [file join $root signoff lna.limits.toml]
+    set jobs [cores]
+    set only {}
+    foreach {option value} $argv {
+        switch -- $option {
+            --out { set out $value }
+            --limits { set limits $value }
+            --jobs { set jobs $value }
+            --corner { lappend only $value }
+            default { error "charact: unknown option $option" }
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "charact: --jobs $jobs is not a count of one or more"
+    }
+    set corners [rfc::read_corners $limits]
+    if {[llength $only] > 0} {
+        set chosen [dict create]
+        foreach name $only {
+            dict set chosen $name [rfc::corner $limits $name]
+        }
+        set corners $chosen
+    }
+
+    set runs_folder [file join $out runs]
+    file mkdir $runs_folder
+    set spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+    set runs {}
+    set jobs_list {}
+    dict for {corner_name corner} $corners {
+        foreach device [dict keys $devices] {
+            foreach length $lengths {
+                set name [table_name $device $length $corner_name]
+                set folder [file join $runs_folder $name]
+                file mkdir $folder
+                set f [open [file join $folder .spiceinit] w]
+                puts -nonewline $f $spiceinit
+                close $f
+                set deck [file join $folder $name.sp]
+                set f [open $deck w]
+                puts -nonewline $f [deck $device $length $corner_name $corner]
+                close $f
+                set log [file join $folder $name.log]
+                file delete $log
+                lappend runs [list $folder $deck $log]
+                lappend jobs_list [list $name $device $length $corner_name $corner $log]
+            }
+        }
+    }
+
+    set start [clock milliseconds]
+    set failures [run_all $runs $jobs]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    foreach job $jobs_list {
+        lassign $job name device length corner_name corner log
+        if {[catch {parse_log $log $device $length $corner_name $corner} parsed]} {
+            lappend failures $parsed
+            continue
+        }
+        write_table [file join $out $name.tcl] $device $length $corner_name $corner $parsed
+        rfc::read_table [file join $out $name.tcl]
+    }
+    puts "charact: [llength $runs] ngspice runs on $jobs cores in [format %.1f $seconds] s"
+    if {[llength $failures] > 0} {
+        foreach failure $failures {
+            puts stderr $failure
+        }
+        error "charact: [llength $failures] of [llength $runs] tables failed"
+    }
+    puts "charact: [llength $jobs_list] tables in $out"
+}
+
+source [file join $rfc::charact::here corners.tcl]
+source [file join $rfc::charact::root lib rules.tcl]
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {rfc::charact::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
