@@ -1,7 +1,8 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 
-CHARACT = charact/tables.tcl charact/device.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml
+CHARACT = charact/tables.tcl charact/device.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml \
+	charact/noise_params.tcl charact/input_unit.tcl charact/gate_resistance.tcl benches/noise_params.sp
 
 .PHONY: all views gds test tests check-layout signoff charact clean
 
@@ -27,9 +28,14 @@ views: build/.views
 # device tables per corner, one ngspice thread per run, spread over the cores
 charact: build/charact/.tables
 
+# and the noise parameters of one LNA input unit at tt and ss 85 C
 build/charact/.tables: $(CHARACT)
 	rm -rf build/charact
 	tclsh charact/tables.tcl
+	for corner in tt ss_hot; do \
+		tclsh charact/noise_params.tcl --unit --corner $$corner >build/charact/input_unit_$$corner.txt || exit 1; \
+		grep -E "^(fmin_db|rn_ohm|zopt_re_ohm|zopt_im_ohm) =" build/charact/input_unit_$$corner.txt | sed "s/^/input unit, $$corner: /"; \
+	done
 	touch $@
 
 tests: build/charact/.tables

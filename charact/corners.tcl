@@ -55,7 +55,7 @@ proc rfc::close_corner {path corners_var current} {
         }
     }
     foreach key {temp vdd} {
-        if {![string is double -strict [dict get $current $key]]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [dict get $current $key]]} {
             error "corners: the corner at $path line $line has $key [dict get $current $key], not a number"
         }
     }

@@ -172,6 +172,23 @@ check garbled_log {
     refused {rfc::charact::parse_log [file join $scratch none.log] nfet_01v8 0.15 tt $corner} "*no file*none.log*"
 }
 
+check corners_file {
+    set corners [rfc::read_corners $limits]
+    expect {[dict size $corners] == 11} "[dict size $corners] corners, not 11"
+    expect {[dict get $corners ss_hot] eq {process ss temp 85 vdd 1.8}} "ss_hot is [dict get $corners ss_hot]"
+    set path [file join $scratch corners.toml]
+    write_text $path "\[\[corner\]\]\nname = \"a\"\nprocess = \"tt\"\ntemp = nan\nvdd = 1.8\n"
+    refused {rfc::read_corners $path} "*line 1 has temp nan, not a number*"
+    write_text $path "\[\[corner\]\]\nname = \"a\"\nprocess = \"tt\"\nvdd = 1.8\n"
+    refused {rfc::read_corners $path} "*line 1 has no temp*"
+    write_text $path "\[\[corner\]\]\nname = \"a\"\nprocess = \"tt\"\ntemp = 27\nvdd = 1.8\n\[\[corner\]\]\nname = \"a\"\nprocess = \"ss\"\ntemp = 85\nvdd = 1.8\n"
+    refused {rfc::read_corners $path} "*names corner a twice*"
+    write_text $path "kind = \"analog\"\n"
+    refused {rfc::read_corners $path} "*holds no*corner*"
+    refused {rfc::corner $limits nokit_hot} "*unknown corner nokit_hot*"
+    refused {rfc::read_corners [file join $scratch none.toml]} "*no limits file*none.toml*"
+}
+
 # GATE RESISTANCE
 # One 2 x 0.15 um finger of lib/mos.tcl, by hand from the tech file's typical values:
 # poly 48.2 ohm/sq, licon 152 ohm per cut at a 0.34 um pitch, li 12.8 ohm/sq, mcon 9.3 ohm.

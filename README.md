@@ -21,8 +21,9 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 |---|---|
 | `make` | draws every catalogue cell into build/ (mag, spice, lef, sym) and writes build/gds/CELL.gds |
 | `make views` | copies the built views over views/, to be committed after a generator change |
-| `make tests` | the project's own tests (tests/run), last line "N passed, N failed" |
-| `make check-layout` | the ring check (lib/checks/ring.tcl) and the pin-grid check (lib/checks/grid.tcl) on every built cell |
+| `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) in build/charact/ |
+| `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
+| `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built cell |
 | `make test` | `make`, the tests, the layout checks, then `signoff run signoff/primitives.toml` |
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
