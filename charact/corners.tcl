@@ -1,10 +1,7 @@
 # CORNERS OF A LIMITS FILE
-# The [[corner]] tables of a signoff limits file, read as name -> {process temp vdd}.
-# A table without all three keys, a value that is not a number and a repeated name
-# are errors that name the file.
-
 namespace eval rfc {}
 
+# name -> {process temp vdd} for every [[corner]] table
 proc rfc::read_corners {path} {
     if {![file readable $path]} {
         error "corners: no limits file $path"

@@ -1,11 +1,4 @@
 # GATE RESISTANCE OF ONE FINGER
-# The kit's models hold no gate resistance, so the sizing adds it per finger (the paper
-# on RF CMOS LNA design methodology, section IV, Input Match). The finger is the one that
-# lib/mos.tcl draws: poly of width l over w um of diffusion, a neck of poly.8 up to a
-# poly bar, one licon row along the bar, li along the row to an mcon at every other
-# source/drain column. Sheet and contact resistances come from the extract section of
-# the kit's Magic tech file, cut pitches from its GDS output style.
-
 namespace eval rfc::gate {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -105,8 +98,11 @@ proc rfc::gate::tech_values {path corner} {
 }
 
 # PARTS OF ONE FINGER
-# distributed: the poly over the diffusion, w/3l squares fed from one end, w/12l from both
-# end: the path from the diffusion edge to the mcon at one end of the finger
+# The kit's models hold no gate resistance (the paper on RF CMOS LNA design methodology,
+# section IV, Input Match), so it is added per finger as lib/mos.tcl draws the finger:
+# the poly over the diffusion (w/3l squares fed from one end, w/12l from both), and at
+# each end the neck up to the poly bar, the licon row along the bar, li along the row
+# to the mcon at every other source/drain column, and that mcon.
 proc rfc::gate_resistance_parts {w l {ends 2} {corner typical}} {
     foreach {name value} [list w $w l $l] {
         if {![string is double -strict $value] || $value <= 0} {

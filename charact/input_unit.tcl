@@ -1,8 +1,4 @@
 # INPUT UNIT OF THE LNA
-# One unit of the current-reuse input stage as a subcircuit (in out) for the noise
-# parameter bench. Mn and Mp share the RF gate, Mc is the cascode on Mn's drain, and
-# out (the drain of Mc and Mp) is held at vout by the bench.
-
 namespace eval rfc {
     variable input_unit_defaults {
         mn_fingers 30 mp_fingers 40 mc_fingers 30 w 2 l 0.15 current_ma 0.8
@@ -68,6 +64,7 @@ proc rfc::input_unit_gate {name from to ohm} {
     return [list $to "R$name $from $to $ohm\n"]
 }
 
+# subcircuit (in out): Mn and Mp share the RF gate, Mc on Mn's drain, out held by the bench
 proc rfc::input_unit_netlist {params {cell dut}} {
     variable input_unit_servo_gain
     set params [rfc::input_unit_params $params]

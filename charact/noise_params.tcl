@@ -1,8 +1,4 @@
 # NOISE PARAMETERS OF A TWO-PORT
-# Fmin, Rn and Yopt at one frequency from the noise figure at several source impedances,
-# fitted to F = Fmin + (Rn / Gs) |Ys - Yopt|^2 (the dissertation "CMOS Low Noise Front-End
-# for Ultra Wideband and Multi-Standard Wireless Receiver", section 2.3).
-
 namespace eval rfc {
     variable noise_root [file dirname [file dirname [file normalize [info script]]]]
     variable noise_boltzmann 1.380649e-23
@@ -371,6 +367,8 @@ proc rfc::noise_scratch {} {
 }
 
 # FIT
+# F = Fmin + (Rn / Gs) |Ys - Yopt|^2 (the dissertation on CMOS low-noise front ends,
+# section 2.3), fitted as
 # F Gs = a Gs + b (Gs^2 + Bs^2) + c Bs + d by least squares over the points {Rs Xs F},
 # so Rn = b, Bopt = -c / 2b, Gopt^2 = d / b - Bopt^2 and Fmin = a + 2 Rn Gopt.
 proc rfc::noise_fit {points {residual_limit ""}} {

@@ -1,6 +1,4 @@
 # DEVICE SUMMARY AT THE LNA'S CURRENT DENSITY
-# Prints reStructuredText tables for doc/lna_sizing.rst from the tables in build/charact.
-
 source [file join [file dirname [file normalize [info script]]] tables.tcl]
 
 set directory [file join $rfc::charact::root build charact]

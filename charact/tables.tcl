@@ -1,9 +1,4 @@
 # DEVICE TABLES
-# Kit nfet_01v8 and pfet_01v8 per um of width against drain current density, one table
-# per device, length and corner, measured by ngspice on one 2 um finger at the LNA's
-# drain voltage. Run as a script to build every table; source it for rfc::read_table and
-# rfc::device_at.
-
 namespace eval rfc::charact {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
@@ -41,6 +36,7 @@ proc rfc::charact::models {} {
 }
 
 # DECK
+# one 2 um finger at the LNA's drain voltage, swept in drain current density
 proc rfc::charact::deck {device length corner_name corner} {
     variable here
     variable devices
