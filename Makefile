@@ -1,10 +1,10 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 
-CHARACT = charact/tables.tcl charact/device.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml \
+CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_corners.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml \
 	charact/noise_params.tcl charact/input_unit.tcl charact/gate_resistance.tcl benches/noise_params.sp
 
-.PHONY: all views gds test tests check-layout signoff charact clean
+.PHONY: all views gds test tests check-layout signoff charact sizing clean
 
 all: build/.views gds
 
@@ -32,11 +32,16 @@ charact: build/charact/.tables
 build/charact/.tables: $(CHARACT)
 	rm -rf build/charact
 	tclsh charact/tables.tcl
+	bash charact/rc_corners.sh >build/charact/rc_corners.txt
 	for corner in tt ss_hot; do \
 		tclsh charact/noise_params.tcl --unit --corner $$corner >build/charact/input_unit_$$corner.txt || exit 1; \
 		grep -E "^(fmin_db|rn_ohm|zopt_re_ohm|zopt_im_ohm) =" build/charact/input_unit_$$corner.txt | sed "s/^/input unit, $$corner: /"; \
 	done
 	touch $@
+
+# the LNA's chosen point, blocks/lna/lna.sizing, and its report in build/lna
+sizing: build/charact/.tables
+	tclsh blocks/lna/sizing.tcl
 
 tests: build/charact/.tables
 	tests/run

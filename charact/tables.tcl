@@ -8,7 +8,7 @@ namespace eval rfc::charact {
         nfet_01v8 {vds 0.5 sign -1}
         pfet_01v8 {vds 0.95 sign 1}
     }
-    variable lengths {0.15 0.3}
+    variable lengths {0.15 0.3 0.5}
     variable finger_width 2
     variable frequency 915e6
     variable densities {0.01 0.03 0.1 0.3 1 2 3 5 7 10 12 15 20 30 50 70 100 150 200}

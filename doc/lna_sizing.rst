@@ -204,6 +204,38 @@ and the reactance keeps Zopt far from 50 ohm. This is why the match comes
 from the feedback resistor rather than from noise matching, and why the
 sizing aims at a small Rn (a large gm) instead.
 
+Sizing method
+-------------
+
+blocks/lna/sizing.tcl sizes the HG core at 3.2 mA and 915 MHz. It works on
+two descriptions of the same circuit.
+
+- The equations of the dissertation's sections 2.3 to 2.4 for the input
+  devices alone: Zopt* by equation 2-24 and its approximation 2-27, Gn by
+  2-29, Fmin by 2-30 and 2-31. The kit's models have no induced gate noise,
+  so kappa is zero, C_N is Cgs + Cgd and c_1 is 1. Mn and Mp act as one
+  device with gm = gmn + gmp, their gate resistances weighted by gm
+  squared, and Mc's noise is the load noise i_nL, as much of it as reaches
+  the output past Mn's drain node.
+- A nodal model of the whole core (blocks/lna/model.tcl) with every element
+  of the slice: Cin, RF, Mn with Mc on its drain, Mp with Cp, RB and the
+  source bypass Cb, the gate resistances and the 100 fF load. Each device
+  takes gm, gds, its capacitances and its drain noise from the tables at its
+  own current density. Zin at rf_in is equation 2-32 with RF added to Cgd
+  in the feedback admittance, and the tests hold the model to that closed
+  form. Gain, S11 over the band and F at 50 ohm come from the nodal model,
+  with each noise source's share of F - 1.
+
+The sweep takes the fingers per unit of Mn (with Mc the same) and of Mp from
+32 to 64 in steps of 8, because the arrays are built from 8-finger unit
+cells, and six forms of RF from 3 segments of 0.5 um to 12 of 5 um. A
+candidate must meet the S11 budget (-11 dB) and the gain budget (16 dB) at
+ss -40 C, ss 85 C, ff 85 C and tt 85 C, and a typical gain of 18 to 20 dB at
+tt, which keeps the plan's 19 dB target and its room for IIP3. Among those
+the lowest worst-corner NF wins, then the smaller gate width. The winner is
+run at all eleven corners, and the LG segment counts are those whose steps
+at tt are nearest 7 and 12 dB.
+
 Run time
 --------
 

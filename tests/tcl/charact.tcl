@@ -35,7 +35,7 @@ check tables_complete {
     set count 0
     dict for {corner values} $corners {
         foreach device {nfet_01v8 pfet_01v8} {
-            foreach length {0.15 0.3} {
+            foreach length {0.15 0.3 0.5} {
                 set path [file join $tables [rfc::charact::table_name $device $length $corner].tcl]
                 set table [rfc::read_table $path]
                 set rows [table_rows $path]
@@ -60,7 +60,7 @@ check tables_complete {
             }
         }
     }
-    expect {$count == 44} "$count tables, not 44"
+    expect {$count == 66} "$count tables, not 66"
 }
 
 # HAND VALUES
