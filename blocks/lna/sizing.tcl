@@ -424,7 +424,7 @@ proc rfc::lna::choose {rows} {
             lappend near $row
         }
     }
-    return [lindex [lsort -real -index 1 [lsort -integer -index 2 $near]] 0 3]
+    return [lindex [lsort -integer -index 2 $near] 0 3]
 }
 
 # LG SEGMENTS

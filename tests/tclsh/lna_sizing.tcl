@@ -202,5 +202,18 @@ foreach corner {tt ss_hot} {
     }
 }
 
+# REBUILD
+# the sweep, the LG counts and the bias run again give the committed sizing file
+check sizing_rebuilds {
+    set sizing [file join $scratch lna.sizing]
+    set report [file join $scratch report.txt]
+    set status [catch {exec tclsh [file join $root blocks lna sizing.tcl] --sizing $sizing --report $report} output]
+    expect {$status == 0} "sizing.tcl failed: [lrange [split $output \n] end-3 end]"
+    expect {[read_text $sizing] eq [read_text [file join $root blocks lna lna.sizing]]} "the rebuilt lna.sizing differs from the committed one"
+    foreach heading {criteria "F - 1 as shares" "gain with R and C low" "LG segments" "fault predictions" "allowance held" "gate resistance" "supply current"} {
+        expect {[string first $heading [read_text $report]] >= 0} "the report has no section '$heading'"
+    }
+}
+
 file delete -force $scratch
 puts END
