@@ -8,8 +8,10 @@ reviewer are merged into one row. Rows R1 to R9 come from that review. R10 was
 found afterwards on the schematic of the corrected plan, and R11 is a case
 from a second review.
 
-Nothing of the LNA, the sequencer or the charge pump is built yet, so none of
-the tests or runs named in rows R1 to R11 has been run. R12 was found on the
+The LNA's sizing (blocks/lna/sizing.tcl) now covers rows R3 to R6, R8, R10,
+R14 and R15 with lines of its report. Nothing else of the LNA, the sequencer
+or the charge pump is built yet, so no bench named in rows R1 to R11 has
+been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -64,9 +66,10 @@ R20 was found by the MiM bench while the array generator was brought up.
      - The gain target is 19 dB (RF about 500 ohm). The NF budget is kept
        as shares of F - 1 at 85 C. gmn + gmp reaches about 56 mS at 3.2 mA
        by widening the input devices at fixed current.
-     - Sizing report with the F - 1 shares and its cross-check against
-       ngspice noise parameters. noise bench, row nf, at every corner. Not
-       run yet.
+     - Sizing report, lines "F - 1 as shares at 85 C" (1.446 at ss 85 C,
+       RF 0.261, in the blocks/lna/sizing.tcl run of 2026-12-22) and
+       "noise parameters", held to ngspice by tests/tclsh/lna_sizing.tcl.
+       noise bench, row nf, at every corner: not run yet.
    * - R4
      - One res_high_po_0p35 segment is above 1 kohm, so RF cannot be a
        series string. At the low resistor corner RF falls by about 15 % and
@@ -78,8 +81,9 @@ R20 was found by the MiM bench while the array generator was brought up.
        R low, and the fault patch doubles the parallel count. An estimate of
        32 % drop for short segments did not hold. ngspice on the model gives
        13.7 % at 0.5 um and 14.5 % at 5 um (ll against tt, 27 C).
-     - Crossings run (R low against ss) on the schematic and after layout.
-       Fault entry rf_halved. Not run yet.
+     - Sizing report, line "gain with R and C low against ss" (19.29 dB at
+       ss 85 C on the nodal model). Crossings run on the schematic and after
+       layout, and fault entry rf_halved: not run yet.
    * - R5
      - Halving the input fingers halves gm and doubles the output
        resistance, and Rin rises by only about 1/gm (to 70 to 90 ohm). S11
@@ -90,7 +94,9 @@ R20 was found by the MiM bench while the array generator was brought up.
        no corner fails, the entry is kept and listed as a miss with its
        figures. The match is not weakened to expose it. The nf entry for the
        same fault does not depend on this.
-     - Both input_fingers_halved fault entries, first on the schematic. Not
+     - Sizing report, lines "fault predictions": on the nodal model NF
+       reaches 5.48 dB and S11 stays at -11.83 dB or better, so only the nf
+       entry is predicted to catch. Both fault entries on the schematic: not
        run yet.
    * - R6
      - Switching slices alone puts LG1 only 1.8 to 4.2 dB and LG2 5 to
@@ -100,7 +106,9 @@ R20 was found by the MiM bench while the array generator was brought up.
      - LG1 and LG2 also switch extra parallel RF segments in, through switch
        slices that are off in HG. They are sized for steps of 7 and 12 dB on
        RF/Rs - 1.
-     - ac bench in LG1 and LG2, rows lg1_step and lg2_step. Not run yet.
+     - Sizing report, lines "LG segments" (6 and 7 segments of 2 um, steps
+       of 7.25 and 12.34 dB at tt on the nodal model). ac bench in LG1 and
+       LG2, rows lg1_step and lg2_step: not run yet.
    * - R7
      - A wake pulse shorter than one clock raised bias_en directly, but the
        synchroniser never saw it. The state machine stayed in power-down
@@ -119,7 +127,9 @@ R20 was found by the MiM bench while the array generator was brought up.
      - Budget per branch: core 3.2 mA within 8 %, replica 64 uA, vcas stack
        30 uA, ibias 20 uA. The PMOS replica is held at the VSD of Mp. The
        cascode first proposed for this is replaced by the options of R10.
-     - op bench, row idd, at every corner. Not run yet.
+     - Sizing report, lines "supply current" (ngspice .op of the HG core
+       and its bias: 3.353 mA at worst, ff 85 C). op bench, row idd, at every
+       corner: not run yet.
    * - R9
      - Over the 0.3 to 1.5 V output range of the charge pump, only 0.3 V is
        left at each end for a cascode, a source and a switch. A one-sided
@@ -140,8 +150,10 @@ R20 was found by the MiM bench while the array generator was brought up.
        L = 0.3 um (3.48 to 3.60 mA over four corners, with NF and S11 to win
        back), a replica slice held at the core VSD by a DC loop, or a
        current-source header.
-     - op bench, row idd, at every corner. Sizing report with the current
-       at every corner. Not run yet.
+     - Sizing report, lines "supply current": scheme c, the current-source
+       header, chosen by blocks/lna/bias.tcl at the eleven corners (study in
+       doc/lna_sizing.rst, section Bias scheme). op bench, row idd: not run
+       yet.
    * - R11
      - settle_ns compares the tone with its own final amplitude, so the wake
        row passes when the LNA never reaches its HG gain or is still
@@ -195,8 +207,10 @@ R20 was found by the MiM bench while the array generator was brought up.
        drawn in the same array, so both carry the same contact resistance
        per finger. The sizing holds 1 dB of gain and 0.3 dB of NF for
        extraction.
-     - op and ac rows after extraction at every corner, and the sizing
-       report's extraction allowance. Not run yet.
+     - Sizing report, lines "allowance held for extraction" (4.06 dB of
+       gain and 0.28 dB of NF beyond the allowance at the worst corners). The
+       header replica is built from Sh's and Mp's unit fingers. op and ac rows
+       after extraction: not run yet.
    * - R15
      - Gate feed. In one row of 120 fingers the gate bus is a single
        0.32 um met2 strap about 250 um long. Its extracted resistance from
@@ -208,8 +222,9 @@ R20 was found by the MiM bench while the array generator was brought up.
        several rows, fed by a wide gate trunk, so that the extracted gate
        feed stays under 1 ohm. The sizing's gate-resistance share counts the
        feed as drawn.
-     - noise row after extraction, and the sizing report's gate-resistance
-       share. Not run yet.
+     - Sizing report, lines "gate resistance" (1 ohm of feed counted on Mn
+       and Mp, share 0.036 of F - 1 at ss 85 C). noise row after extraction:
+       not run yet.
    * - R16
      - On every MOS array without a ring, the body pin b was labelled on
        the via stack of the met3 strap that joins the two tap columns.

@@ -4,20 +4,21 @@ LNA sizing study
 We size the LNA by hand analysis on the kit's own device data, following the
 noise-parameter method of the dissertation on CMOS low-noise front ends
 (sections 2.3 to 2.4), and hold every prediction against a second simulation.
-This first part covers what the analysis stands on: tables of the SKY130
-devices per um of width, the gate resistance of one finger as mos_array draws
-it, and an ngspice bench that measures the noise parameters of a two-port.
-Every figure below comes from the charact/tables.tcl run of 2026-12-22 (commit
-b0c96c3) unless another run is named.
+The analysis stands on tables of the SKY130 devices per um of width, the
+gate resistance of one finger as mos_array draws it, and an ngspice bench
+that measures the noise parameters of a two-port. The sizing then chooses the
+point and its bias, and writes blocks/lna/lna.sizing. The device figures
+below come from the charact/tables.tcl run of 2026-12-22 (commit b0c96c3),
+the others from the run that each section names.
 
 Device tables
 -------------
 
 ``make charact`` runs charact/tables.tcl, which measures nfet_01v8 and
-pfet_01v8 at L = 0.15 and 0.3 um at every corner of the LNA's limits (tt at
-27 C, and tt, ss, ff, sf and fs at -40 C and 85 C, all at 1.8 V). Each of the
-44 tables comes from one ngspice run of charact/device.sp on one 2 um finger,
-with the models loaded once. The body is on the source, and the drain and
+pfet_01v8 at L = 0.15, 0.3 and 0.5 um at every corner of the LNA's limits (tt at
+27 C, and tt, ss, ff, sf and fs at -40 C and 85 C, all at 1.8 V). Each table comes from one ngspice run of charact/device.sp on one 2 um finger,
+with the models loaded once (66 tables since the 0.5 um length was added for
+the header). The body is on the source, and the drain and
 source junctions are those of an inner finger of a mos_array row. The drain is
 held at the LNA's operating value: 0.5 V for the nfet (Mn) and 0.95 V below
 the source for the pfet (Mp).
@@ -232,15 +233,385 @@ cells, and six forms of RF from 3 segments of 0.5 um to 12 of 5 um. A
 candidate must meet the S11 budget (-11 dB) and the gain budget (16 dB) at
 ss -40 C, ss 85 C, ff 85 C and tt 85 C, and a typical gain of 18 to 20 dB at
 tt, which keeps the plan's 19 dB target and its room for IIP3. Among those
-the lowest worst-corner NF wins, then the smaller gate width. The winner is
+we take the least gate width whose worst-corner NF is within 0.05 dB of the
+best, because the last hundredths of a dB cost area and input capacitance.
+The header is modelled as a current source (the table of a 0.5 um pfet at the
+slice current), since the bias scheme below was chosen with it. The winner is
 run at all eleven corners, and the LG segment counts are those whose steps
 at tt are nearest 7 and 12 dB.
+
+
+The chosen point
+----------------
+
+``make sizing`` (blocks/lna/sizing.tcl run of 2026-12-22) chose, per unit of
+weight 1:
+
+=====================  ==================================================
+Part                   Size
+=====================  ==================================================
+Mn, Mc                 56 fingers of 2 x 0.15 um (224 in the core)
+Mp                     48 fingers of 2 x 0.15 um (192 in the core)
+Sh                     96 fingers of 2 x 0.5 um, replica ratio 64
+RF_HG                  6 parallel segments of 2 um (492 ohm at tt)
+RF_LG1, RF_LG2         6 and 7 more segments of 2 um
+RB                     one 4 um segment per slice
+Cin, Cp, Cb            15 pF; 1.25 and 2 pF per unit
+=====================  ==================================================
+
+blocks/lna/lna.sizing holds these as a Tcl dict, per slice, with the bias
+sizes of the scheme below. Every figure of this section comes from the
+report of that run (build/lna/sizing_report.txt), which is the nodal model
+unless ngspice is named.
+
+All four criteria of section 2.4.2 hold at this point:
+
+#. Mn and Mp are at the least length, 0.15 um.
+#. omega Cgd Re{ZL} is 0.015. Mn's load is Mc's source and Mp's Cgd is
+   almost zero in the model, so the Miller term that would move Im{Zin}
+   away from Im{Zopt*} is small. Note that gm Re{ZL} is not small for Mp,
+   whose load is rf_out: the feedback stage needs that load for its gain.
+#. Re{Zopt} of the core devices is 39.8 ohm at tt (37.7 at ss 85 C), inside
+   the band of 25 to 100 ohm that we set around the 50 ohm source. Widening
+   the devices at fixed current is what brings it there (criterion 3). Zopt
+   keeps a reactance of +j184 ohm, which no inductorless input can supply.
+#. The feedback matches Re{Zin} (worst S11 -16.7 dB at ss -40 C), and RF is
+   not noiseless: its share of F - 1 at ss 85 C is 0.26, inside the plan's
+   budget of 0.60.
+
+The figures at the eleven corners, HG:
+
+=======  =========  ========  =======
+Corner   Gain (dB)  S11 (dB)  NF (dB)
+=======  =========  ========  =======
+tt       19.99      -23.66    3.21
+tt_cold  20.17      -20.72    2.47
+tt_hot   19.81      -25.08    3.87
+ss_cold  20.78      -16.69    2.48
+ss_hot   20.37      -20.78    3.88
+ff_cold  19.45      -29.27    2.49
+ff_hot   19.06      -23.59    3.92
+sf_cold  20.13      -20.56    2.46
+sf_hot   19.79      -27.22    3.85
+fs_cold  20.21      -20.74    2.48
+fs_hot   19.83      -22.75    3.89
+=======  =========  ========  =======
+
+F - 1 at ss 85 C (source at 290 K) is 1.446 (3.88 dB), in shares: Mn 0.742,
+Mp 0.298, RF 0.261, RB 0.052, Sh 0.042, gate resistance 0.036 and Mc 0.014.
+The device share (Mn and Mp, 1.04) is above the plan's budget of 0.85,
+because gamma over alpha is 1.45 and the nfet's flicker noise is 12 % of its
+drain noise at 915 MHz. The RF share is well under its budget, so the total
+stays under the plan's 1.62.
+
+Extraction allowance (design review R14): the worst gain is 19.06 dB, 4.06 dB
+above the 15 dB that keeps 1 dB for extraction, and the worst NF is 3.92 dB,
+0.28 dB under the 4.2 dB that keeps 0.3 dB. The NF margin is the tight one.
+
+Gate resistance (R15): 159.2 ohm per finger gives 0.71 ohm for Mn and 0.83
+ohm for Mp, and the sizing adds 1 ohm of gate feed to each, the bound that R15
+sets for the unit-cell arrays as they will be drawn. The gate share is 0.036
+of F - 1 at ss 85 C, 2.5 % of it.
+
+R and C low against ss (R4): the gain is 19.73 dB at ss -40 C and 19.29 dB at
+ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 4.18 dB.
+
+LG steps (R6): with 6 extra segments in LG1 and 7 in LG2 the steps below HG
+are 7.25 and 12.34 dB at tt, and 6.62 to 7.76 dB and 11.19 to 13.29 dB over
+the corners. The model leaves out the on-resistance of the LG switches.
+
+Equations against ngspice
+-------------------------
+
+tests/tclsh/lna_sizing.tcl holds the equations to the noise-parameter bench
+on the chosen point's input unit (Mn 56, Mp 48, Mc 56 fingers at 0.8 mA, gate
+resistance of the fingers). The test fails on 0.3 dB in Fmin, 20 % in |Zopt|
+or an opposite sign of Im{Zopt}. Its run of 2026-12-22 gave:
+
+=======  ==================  ==================  ===================  ============
+Corner   Fmin (dB) eq./sim.  Zopt eq. (ohm)      Zopt sim. (ohm)      Rn eq./sim.
+=======  ==================  ==================  ===================  ============
+tt       0.137 / 0.210       103.7 + j736.7      141.1 + j717.5       84.4 / 88.9
+ss_hot   0.172 / 0.270       98.5 + j750.4       139.5 + j735.1       115.7 / 121.3
+=======  ==================  ==================  ===================  ============
+
+|Zopt| agrees within 3 % and Rn within 5 %, because both follow C_N and the
+drain noise, which the tables measure. The equations place Re{Zopt} 27 to
+29 % low and Fmin 0.07 to 0.1 dB low. Both come from the gate resistance
+term: the equations take Rg as a noise voltage at one gate, while in the
+unit Mn's and Mp's gate resistances sit in separate branches behind their own
+capacitances, and Mc's gate noise reaches the output through a path that the
+load-noise term only estimates. The nodal model has every branch, so the
+choices above rest on it and the equations serve as the check.
+
+Fault predictions
+-----------------
+
+The sizing runs both faults of the specification on the nodal model at every
+corner (design review R5):
+
+- RF halved (the RF_HG segment count doubled): the gain falls to 14.38 dB at
+  ff 85 C and stays above the 14 dB row at every corner, so spec:gain does
+  not catch it on the schematic. S11 rises to -9.06 dB at ss -40 C and NF to
+  4.87 dB, so those rows would. The architecture expected the same.
+- Input fingers halved (Mn and Mp, with the slice current halved through the
+  replica ratio): NF rises to 5.48 dB at ff 85 C, so spec:nf catches it, while
+  S11 stays at -11.83 dB or better, so spec:s11 does not.
+
+These are predictions of the model. The fault entries and their verdicts come
+with the ac and noise benches.
+
+Supply current
+--------------
+
+The report runs ``rfc::lna_bias_currents`` (blocks/lna/bias.tcl, ngspice
+``.op`` of the HG core and its bias at each corner) on the chosen sizes. The
+total (vdd plus the 20 uA into ibias) is 3.264 to 3.353 mA, worst at ff 85 C,
+0.647 mA below the 4 mA limit. The core carries 3.113 to 3.198 mA, within
+0.6 % of 64 times the replica, the replica 49 to 50 uA, the pb generator 57
+to 59 uA and the vcas stack 25 uA.
+
+Bias scheme
+-----------
+The HG core takes its current from a pfet current source in the place of the
+header, option (c) of design review row R10. Each slice's header Sh is a long
+pfet (L = 0.5 um) whose gate line hb comes from a replica of the header, and
+Mp keeps L = 0.15 um. Mp's gate bias pb no longer sets the current. It only
+sets the level of the node sp between Sh and Mp, so that both stay saturated.
+Every figure below comes from the blocks/lna/bias.tcl run of 2026-12-22
+(schematic, HG, one ngspice ``.op`` per corner at the eleven corners of
+signoff/lna.limits.toml).
+
+Bias circuit
+~~~~~~~~~~~~
+
+The core is the HG core of architecture section 1 with all slices on, drawn as
+one slice of four unit cells: Mn 120, Mc 120 and Mp 160 fingers of
+2 x 0.15 um, and Sh 400 fingers of 2 x 0.5 um. RF is three res_high_po_0p35
+segments of 0.5 um in parallel and RB one segment of 4 um. Every pfet body is
+on vdd. The block is fed with ibias = 20 uA from an ideal bench source, and
+everything else is a kit device.
+
+==================  ===========================================================  ==========
+Branch              Devices                                                      Design
+==================  ===========================================================  ==========
+ibias mirror        nfet diode, 4 fingers of 2 x 2 um                            20 uA
+header replica      Sh copy (10 fingers) from vdd to sp_replica, Mp copy          80 uA
+                    (4 fingers, gate pb) from sp_replica to hb, sink of 16
+                    fingers. hb is the gate of Sh and of the Sh copy.
+pb generator        res_high_po_0p35 of 6.5 um from vdd, Mp copy (3 fingers) as   60 uA
+                    a diode whose gate and drain are pb, sink of 12 fingers
+vcas stack          Sh copy (3 fingers, gate hb) into an Mc copy (1 finger) as    24 uA
+                    a diode on vcas, res_high_po_0p35 of 12.4 um to vss
+core                Sh, Mp, Mc, Mn                                               3.2 mA
+==================  ===========================================================  ==========
+
+The header replica is the point of the scheme. Its diode connection is taken
+below the Mp copy, which runs at the core's density with its gate on pb, so
+the drain of the Sh copy sits at the core's sp. Sh and its copy therefore see
+the same VSG and the same VSD at every corner, and the slice current follows
+the replica whatever pb does, as long as both stay saturated.
+
+The pb generator places sp. The Mp copy carries 20 uA per finger, the
+density of Mp, so the core's sp sits at vdd less the resistor drop (0.35 to
+0.44 V over the corners). This drop is Sh's VSD, and it tracks vdd rather
+than a threshold.
+
+vcas is the VGS of an Mc copy at about the slice density plus 24 uA through
+the resistor, so Mn's VDS is about that resistor drop.
+
+Bias figures
+~~~~~~~~~~~~
+
+- The core current is Mn's drain current, and the replica, pb and vcas
+  currents are those of their sinks and of the Mc copy.
+- The total is the current into vdd plus the 20 uA into ibias. It equals the
+  sum of the branches within 0.1 % at every corner.
+- Tracking is the core current over replica_ratio (40) times the replica
+  current, less one.
+- The core margin is the least VDS less VDSAT (magnitudes, with the model's
+  vdsat) over Sh, Mp, Mc and Mn. In option (a) the header is a switch in the
+  triode region and is left out.
+- gm is that of Mn plus Mp.
+
+Option (c), the current-source header:
+
+=======  =========  ============  =======  =========  ==========  ============  ==========  ===============  =======
+Corner   Core (mA)  Replica (uA)  pb (uA)  vcas (uA)  Total (mA)  Tracking (%)  Mn VDS (V)  Core margin (V)  gm (mS)
+=======  =========  ============  =======  =========  ==========  ============  ==========  ===============  =======
+tt       3.158      79.3          58.5     24.5       3.341       -0.38         0.303       0.153 Sh         63.0
+tt_cold  3.120      78.5          57.7     24.3       3.300       -0.63         0.294       0.151 Sh         70.8
+tt_hot   3.186      79.8          59.0     24.6       3.369       -0.18         0.314       0.160 Sh         57.8
+ss_cold  3.112      78.3          57.2     24.2       3.291       -0.61         0.285       0.134 Sh         69.0
+ss_hot   3.176      79.6          58.6     24.5       3.359       -0.24         0.305       0.136 Sh         56.1
+ff_cold  3.128      78.7          58.2     24.4       3.309       -0.65         0.303       0.170 Sh         71.9
+ff_hot   3.196      80.0          59.3     24.7       3.380       -0.11         0.323       0.186 Sh         58.4
+sf_cold  3.110      78.3          57.1     24.4       3.290       -0.67         0.294       0.143 Sh         71.0
+sf_hot   3.180      79.7          58.7     24.7       3.363       -0.19         0.315       0.154 Sh         58.2
+fs_cold  3.128      78.7          58.1     24.2       3.308       -0.61         0.293       0.157 Sh         70.3
+fs_hot   3.190      79.9          59.2     24.5       3.374       -0.17         0.313       0.164 Sh         57.2
+=======  =========  ============  =======  =========  ==========  ============  ==========  ===============  =======
+
+The least margin among the bias devices is 0.105 V (the pb sink at sf_cold).
+The core runs up to 3 % below 3.2 mA, because the replica sink's drain (0.47
+to 0.75 V) sits below the VGS of the ibias diode (0.71 to 0.82 V). The
+tracking error itself stays under 0.7 %.
+
+Option (a), Mp and its replica at L = 0.3 um, with the header a switch
+(40 fingers of 2 x 0.15 um per unit, gate on vss) and a plain diode replica
+(Mp copy of 4 fingers on a switch copy of 4 fingers). The replica current is
+82 uA (current_ma 3.28 with replica_ratio 40) so that the core centres near
+3.2 mA, and the vcas source is an Mp copy with its gate on pb:
+
+=======  =========  ============  =========  ==========  ============  ==========  ===============  =======
+Corner   Core (mA)  Replica (uA)  vcas (uA)  Total (mA)  Tracking (%)  Mn VDS (V)  Core margin (V)  gm (mS)
+=======  =========  ============  =========  ==========  ============  ==========  ===============  =======
+tt       3.165      81.2          23.9       3.290       -2.56         0.351       0.250 Mn         58.8
+tt_cold  3.084      80.1          23.6       3.208       -3.77         0.340       0.260 Mn         65.0
+tt_hot   3.224      81.9          24.0       3.350       -1.57         0.363       0.244 Mn         54.8
+ss_cold  3.056      79.7          23.9       3.180       -4.18         0.336       0.251 Mn         63.0
+ss_hot   3.194      81.6          24.2       3.320       -2.10         0.358       0.233 Mn         52.5
+ff_cold  3.115      80.5          23.4       3.239       -3.30         0.346       0.269 Mn         67.3
+ff_hot   3.256      82.2          23.9       3.382       -0.99         0.369       0.255 Mn         56.7
+sf_cold  3.071      79.8          24.2       3.195       -3.76         0.349       0.270 Mn         64.9
+sf_hot   3.212      81.7          24.4       3.338       -1.66         0.370       0.251 Mn         54.7
+fs_cold  3.097      80.5          23.2       3.220       -3.78         0.333       0.252 Mn         65.0
+fs_hot   3.235      82.1          23.7       3.361       -1.49         0.358       0.238 Mn         54.7
+=======  =========  ============  =========  ==========  ============  ==========  ===============  =======
+
+Here the least bias margin is 0.197 V (the vcas source at fs_hot). The
+replica sits at VSD = VSG, above the core Mp's VSD, so the core runs 1 to 4 %
+below forty times the replica.
+
+Option (b), a replica slice held at the core's VSD by a DC loop, was not
+simulated, because (a) and (c) both meet the limits.
+
+Fixed pb
+~~~~~~~~
+
+We checked whether a fixed pb could replace the pb generator in option (c),
+with pb forced by an ideal bench source (scheme c_fixed, the rest of the block
+as above). An ideal source is the best case of any fixed generator. Because
+sp is pb plus Mp's VSG, and that VSG moves by about 0.4 V over the corners,
+the window is narrow:
+
+=======  ======================  =================  ==================
+pb (V)   Least core margin (V)   Where              Worst tracking (%)
+=======  ======================  =================  ==================
+0.20     -0.015                  Mp at fs_hot       -0.59
+0.25     0.025                   Mp at fs_hot       -0.66
+0.30     0.064                   Mp at fs_hot       -0.79
+0.35     0.065                   Sh at sf_cold      -1.06
+0.40     0.026                   Sh at sf_cold      -1.69
+=======  ======================  =================  ==================
+
+Only 0.30 and 0.35 V keep 50 mV of margin, and only just. The generated pb
+keeps 0.134 V, so we keep the generator.
+
+Bias choice
+~~~~~~~~~~~
+
+Both (a) and (c) meet the supply current budget of 3.7 mA (3.38 mA at worst,
+ff_hot, for both) and the +-8 % tracking at all eleven corners. We choose (c)
+because it gives the most gm: 56.1 mS at ss_hot and 63.0 mS at tt, against
+52.5 and 58.8 mS for (a) at about the same current. The NF budget asks for
+about 56 mS, which (a) misses at 85 C in every process but ff. Option (a)
+also raises Mp's gate capacitance per um by 1.7 times (doc/lna_sizing.rst).
+In (c) Mp's channel-length modulation reaches the current only through Sh's
+small change of current with VSD, and the current is set by the long header.
+Contact resistance in Mp's source (design review row R14) should therefore
+move sp rather than the current, which extraction must confirm.
+
+The keys of the sizing dict, with the chosen values (``rfc::lna_bias_defaults c``):
+
+===================  ======  =========================================================
+Key                  Value   Meaning
+===================  ======  =========================================================
+scheme               c       a, c or c_fixed
+units                4       unit cells in HG (slices of weights 1, 1, 2)
+w                    2       finger width of every MOS device (um)
+l                    0.15    length of Mn, Mc and their copies (um)
+mn_fingers_unit      30      Mn fingers per unit
+mp_fingers_unit      40      Mp fingers per unit
+mc_fingers_unit      30      Mc fingers per unit
+mp_l                 0.15    length of Mp and its copies (um)
+header_fingers_unit  100     Sh fingers per unit
+header_l             0.5     length of Sh and its copies (um)
+current_ma           3.2     core current asked of the replica (replica current times
+                             replica_ratio)
+replica_ratio        40      core over replica, both in current and in fingers of Mp
+                             and Sh (must give whole fingers)
+ibias_ua             20      reference current at pin ibias
+mirror_fingers       4       fingers of the ibias diode (sinks must come out whole)
+mirror_l             2       length of the ibias mirror (um)
+cas_fingers          1       fingers of the Mc copy in the vcas stack
+cas_source_fingers   3       fingers of the vcas current source
+cas_resistor_um      12.4    length of the vcas stack resistor (um)
+rf_segments          3       parallel RF segments
+rf_um                0.5     length of one RF segment (um)
+rb_um                4       length of RB (um)
+pb_fingers           3       fingers of the Mp copy in the pb generator (c only)
+pb_ua                60      current of the pb generator (c only)
+pb_resistor_um       6.5     length of the pb generator resistor (um, c only)
+===================  ======  =========================================================
+
+Scheme c_fixed takes pb_fixed_v (the forced pb in V) in place of the three pb
+keys. Scheme a takes none of them, and its run above used mp_l 0.3,
+header_fingers_unit 40, header_l 0.15, current_ma 3.28, mirror_fingers 10,
+cas_source_fingers 1 and cas_resistor_um 15 (``rfc::lna_bias_defaults a``).
+An unknown or missing key, a count that is not a positive whole number, a
+value that is not above zero, and a ratio that gives fractional fingers are
+refused with a message that names the key.
+
+At 1.62 V
+---------
+
+A one-off run of the same decks at 1.62 V (ss and sf at -40 C, ff and fs at
+85 C, outside the corners of CI) gave for (c) a total of 3.20 to 3.33 mA,
+tracking of -0.5 to -1.3 %, a core margin of at least 0.082 V (Sh) and Mn VDS
+of at least 0.275 V. The pb sink leaves saturation at ss and sf -40 C (margin
+-0.010 and -0.018 V, pb at 0.13 V), so the pb generator carries about 52
+instead of 60 uA there, which the core does not see. A fixed pb of 0.30 V
+failed there: the core margin went to -0.049 V and the tracking to -7.8 % at
+sf -40 C.
+
+Open points
+-----------
+
+- Sh is now a current source, so a slice must be switched off at Sh's gate
+  (pulled to vdd) rather than by Sh itself. This is not in the netlist yet.
+- switch_slices draws the switch and the device at one length, and Sh must be
+  at 0.5 um beside Mp at 0.15 um.
+- The charge on hb (Sh's gates) and on pb (RB, Cp and Mp's gates) must move
+  within the wake budget at 80 and 60 uA. The pb generator runs at 60 uA for
+  that reason. The wake bench must show it.
+- The figures are from the schematic. The extraction allowance of design
+  review row R14 and the mismatch of a 4-finger replica are not in them.
+
+Running it
+----------
+
+``tclsh blocks/lna/bias.tcl`` prints one line per corner for scheme c, then
+the worst corner and its margin to 4 mA, then every limit missed. It exits
+with 1 when a limit is missed. ``--scheme a`` or ``--scheme c_fixed`` picks
+another scheme, ``--param key=value`` changes a key and ``--corner NAME``
+runs some corners only. The run took 13 s of wall time on this machine's 8
+cores. tests/sh/lna_bias.sh checks the figures against a case with known
+currents (every probed device fed by an ideal source, 2.07 mA in all), the
+worst-corner and least-margin picks in both orders, each limit from both
+sides, the refused keys, a failed and a garbled log, and an unknown corner.
+
+The tables above were run with the study's first sizes (Mn 30, Mp 40 per
+unit, replica ratio 40). The supply current of the chosen sizes is in the
+previous section.
 
 Run time
 --------
 
-``make charact`` on a tree without build/charact ran 44 ngspice runs for the
-tables and two for the input unit in 40 s of wall time on this machine's 8
-cores (2026-12-22, the commit that added this section). One table run takes 5
-to 7 s on one core, and one noise-parameter run about 4 s, most of it spent
-reading the models.
+``make charact`` on a tree without build/charact ran 66 ngspice runs for the
+tables, three for the resistor and MiM corners and two for the input unit in
+61 s of wall time on this machine's 8 cores (2026-12-22, the commit that
+added the sizing), with another ngspice job sharing the machine. The table
+runs took 43 s of it. One table run takes 5 to 7 s on one core, and one
+noise-parameter run about 4 s, most of it spent reading the models.
+``make sizing`` takes about 45 s, most of it the sweep in Tcl.

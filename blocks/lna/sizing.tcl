@@ -597,7 +597,7 @@ proc rfc::lna::report {directory point corners {bias {}}} {
     if {[dict size $bias] > 0} {
         lappend out "" "supply current (vdd plus ibias), ngspice .op"
         dict for {corner values} $bias {
-            lappend out [format "  %-8s %s" $corner [lmap {key value} $values {format "%s %.4g" $key $value}]]
+            lappend out [format "  %-8s %s" $corner [join [lmap {key value} $values {format "%s %.4g" $key $value}] ", "]]
         }
         lassign [worst [figure_of $bias total_ma]] corner total
         lappend out [line "  worst" [format "%.3f mA at %s, %.3f mA below the 4 mA limit" $total $corner [expr {4 - $total}]]]
