@@ -18,6 +18,8 @@ dc vgate 0 @VDD@ 0.001
 let id = @ID@
 * densities past the sweep's end are measured at its top and dropped by the reader
 let top = 0.99 * vecmax(id)
+let reach = vecmax(id)
+echo "reach $&reach"
 @POINTS@
 .endc
 .end

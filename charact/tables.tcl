@@ -137,6 +137,9 @@ proc rfc::charact::parse_log {path device length corner_name corner} {
         error "charact: $path: ngspice ran no analysis"
     }
 
+    if {[regexp -all -line {^reach } $text] != 1 || ![regexp -line {^reach (\S+)$} $text -> reach] || ![is_number $reach] || $reach <= 0} {
+        error "charact: $path: no single reach line"
+    }
     set found [dict create]
     foreach line [split $text \n] {
         if {![regexp {^(point|caps|noise) ([0-9]+)(.*)$} $line -> kind k rest]} {
@@ -193,7 +196,7 @@ proc rfc::charact::parse_log {path device length corner_name corner} {
     if {[llength $rows] < 2} {
         error "charact: $path: fewer than two densities measured"
     }
-    return [dict create rows $rows beyond $beyond]
+    return [dict create rows $rows beyond $beyond reach [expr {abs($reach) / $W * 1e6}]]
 }
 
 proc rfc::charact::format_row {row} {
@@ -221,6 +224,7 @@ proc rfc::charact::write_table {path device length corner_name corner parsed} {
     puts $f "finger_width_um $finger_width"
     puts $f "frequency_hz $frequency"
     puts $f "beyond_vdd_ua_um {[dict get $parsed beyond]}"
+    puts $f "reach_ua_um [format %.6g [dict get $parsed reach]]"
     puts $f "columns {[regsub -all {\s+} [string trim $columns] " "]}"
     puts $f "rows {"
     foreach row [dict get $parsed rows] {
@@ -240,7 +244,7 @@ proc rfc::read_table {path} {
     if {[catch {dict size $text}]} {
         error "charact: table $path is not a Tcl dict"
     }
-    foreach key {device length_um corner temp_c vdd_v vds_v frequency_hz beyond_vdd_ua_um columns rows} {
+    foreach key {device length_um corner temp_c vdd_v vds_v frequency_hz beyond_vdd_ua_um reach_ua_um columns rows} {
         if {![dict exists $text $key]} {
             error "charact: table $path has no $key"
         }

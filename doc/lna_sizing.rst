@@ -43,9 +43,11 @@ row are refused with a message that names the value or the file.
 
 The pfet cannot reach the top of the range with |VGS| at vdd. A table lists
 such densities as beyond vdd instead of measuring them: at L = 0.15 um the
-pfet's last row is 100 or 150 uA/um depending on the corner, and at
-L = 0.3 um 50 or 70 uA/um. The nfet at L = 0.3 um stops short of
-200 uA/um at ss 85 C. The LNA runs at 10 to 15 uA/um, far inside every table.
+pfet's last row is 100 or 150 uA/um depending on the corner, at L = 0.3 um
+50 or 70 uA/um, and at L = 0.5 um 30 uA/um. The nfet stops short of
+200 uA/um at L = 0.3 um at ss 85 C and at L = 0.5 um at several corners.
+Each table records its reach, the density at |VGS| = vdd, and a density
+within 1 % of it counts as beyond. The LNA runs at 10 to 15 uA/um, far inside every table.
 
 At the LNA's current density
 ----------------------------

@@ -28,8 +28,8 @@ proc table_rows {path} {
 }
 
 # EVERY TABLE
-# 1 to 200 uA/um, except densities that need |VGS| above vdd; the last row of such a
-# table must then sit near vdd.
+# 1 to 200 uA/um, except densities above the table's reach with |VGS| at vdd (the
+# sweep's last 1 % counts as beyond, because the gate search stops short of its end)
 check tables_complete {
     set corners [rfc::read_corners $limits]
     set count 0
@@ -51,10 +51,10 @@ check tables_complete {
                     }
                     expect {$hit} "$path has no row at $density uA/um"
                 }
-                if {[llength $beyond] > 0} {
-                    set vgs [lindex $rows end 1]
-                    expect {$vgs > 0.8 * [dict get $values vdd]} \
-                        "$path stops at |VGS| $vgs V but lists $beyond uA/um as beyond vdd"
+                set reach [dict get $table reach_ua_um]
+                expect {[lindex $rows end 0] <= $reach * 1.001} "$path has a row above its reach at vdd, $reach uA/um"
+                foreach density $beyond {
+                    expect {$density > 0.99 * $reach} "$path lists $density uA/um as beyond vdd, but vdd reaches $reach"
                 }
                 incr count
             }
@@ -163,12 +163,14 @@ check unknown_corner {
 check garbled_log {
     set corner [rfc::corner $limits tt]
     set log [file join $scratch garbled.log]
-    write_text $log "Doing analysis at TEMP = 27.000000\npoint 1 2e-8 0.44 abc 0.7 0.04 1e-6 1e-8 1e-7\n"
+    write_text $log "Doing analysis at TEMP = 27.000000\nreach 1e-3\npoint 1 2e-8 0.44 abc 0.7 0.04 1e-6 1e-8 1e-7\n"
     refused {rfc::charact::parse_log $log nfet_01v8 0.15 tt $corner} "*garbled.log: garbled line 'point 1*"
     write_text $log "Doing analysis at TEMP = 27.000000\nError: measure vg_3 failed\n"
     refused {rfc::charact::parse_log $log nfet_01v8 0.15 tt $corner} "*garbled.log: ngspice reports*"
-    write_text $log "Doing analysis at TEMP = 27.000000\n"
+    write_text $log "Doing analysis at TEMP = 27.000000\nreach 1e-3\n"
     refused {rfc::charact::parse_log $log nfet_01v8 0.15 tt $corner} "*garbled.log: no point line for 0.01 uA/um*"
+    write_text $log "Doing analysis at TEMP = 27.000000\n"
+    refused {rfc::charact::parse_log $log nfet_01v8 0.15 tt $corner} "*garbled.log: no single reach line*"
     refused {rfc::charact::parse_log [file join $scratch none.log] nfet_01v8 0.15 tt $corner} "*no file*none.log*"
 }
 
