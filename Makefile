@@ -4,9 +4,11 @@ SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_corners.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml \
 	charact/noise_params.tcl charact/input_unit.tcl charact/gate_resistance.tcl benches/noise_params.sp
 
-.PHONY: all views gds test tests check-layout signoff charact sizing clean
+LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-all: build/.views gds
+.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state clean
+
+all: build/.views build/.lna gds
 
 # views of every catalogue cell
 build/.views: $(SOURCES)
@@ -14,16 +16,26 @@ build/.views: $(SOURCES)
 	$(MAGIC) scripts/build.tcl
 	touch $@
 
+# the LNA's SPICE view and symbol beside the cells' views, its viewing schematic in build/lna
+build/.lna: build/.views $(LNA)
+	tclsh blocks/lna/schematic.tcl --out build
+	touch $@
+
 gds: build/.views scripts/gds.tcl
 	rm -rf build/gds
 	$(MAGIC) scripts/gds.tcl
 
 # copy the built views over the committed ones
-views: build/.views
+views: build/.views build/.lna
 	for kind in mag spice lef sym; do \
 		rm -f views/$$kind/*.$$kind; \
 		cp build/$$kind/*.$$kind views/$$kind/; \
 	done
+	cp build/lna/lna.sch blocks/lna/lna.sch
+
+# the LNA's SPICE view, symbol and viewing schematic, written over the committed ones
+lna:
+	tclsh blocks/lna/schematic.tcl
 
 # device tables per corner, one ngspice thread per run, spread over the cores
 charact: build/charact/.tables
@@ -61,6 +73,11 @@ check-layout: build/.views
 
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/lna.toml
+
+# the LNA's DC state after a long power-down, where the wake bench starts
+lna-state:
+	tclsh blocks/lna/pd_state.tcl
 
 test: all tests check-layout signoff
 

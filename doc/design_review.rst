@@ -8,10 +8,11 @@ reviewer are merged into one row. Rows R1 to R9 come from that review. R10 was
 found afterwards on the schematic of the corrected plan, and R11 is a case
 from a second review.
 
-The LNA's sizing (blocks/lna/sizing.tcl) now covers rows R3 to R6, R8, R10,
-R14 and R15 with lines of its report. Nothing else of the LNA, the sequencer
-or the charge pump is built yet, so no bench named in rows R1 to R11 has
-been run. R12 was found on the
+The LNA's sizing (blocks/lna/sizing.tcl) covers rows R3 to R6, R8, R10,
+R14 and R15 with lines of its report, and the op and pd benches have run on
+the LNA schematic (rows R1, R8 and R10). The ac, noise and wake benches, the
+layout, the sequencer and the charge pump are not built yet, so the other
+runs named in rows R1 to R11 have not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -44,7 +45,11 @@ R20 was found by the MiM bench while the array generator was brought up.
        (bypassed to vss by Cb) and by a switch that pulls the gate of Mc to
        vss. The gate of Mp stays on pb through RB in every mode.
      - op bench, stretch rows lg1_current_ratio (0.45 to 0.55) and
-       lg2_current_ratio (0.2 to 0.3). Not run yet.
+       lg2_current_ratio (0.2 to 0.3), on the schematic in the signoff run of
+       signoff/lna.toml of 2026-12-22: 0.523 and 0.285 at every corner. The
+       same bench prints r1_pb_shift_mv and r1_pg_shift_mv, pb and the Mp
+       gates in LG2 against HG, and tests/sh/lna_benches.sh holds both under
+       10 mV at tt, ss and ff at -40 C and 85 C (below 0.001 mV in its run).
    * - R2
      - The wake budget counted only the RB Cp time constant. After a long
        sleep pb and every Mp gate sit at vdd, and 2.4 to 3.7 pC has to leave
@@ -56,7 +61,11 @@ R20 was found by the MiM bench while the array generator was brought up.
        switch the slices, the Cp charge moves during the bias wait. The wake
        budget counts charge over current.
      - wake bench, row wake, at every corner, starting from the power-down
-       DC state with wake 1 ps after a clock edge. Not run yet.
+       DC state with wake 1 ps after a clock edge. Not run yet. The state is
+       prepared: benches/lna_pd_state.ic, the .op of the pd bench at tt
+       written by blocks/lna/pd_state.tcl (pb and every Mp gate at 1.749 V,
+       vcas at 0.175 V). In scheme c the pb generator carries 58 uA and the
+       header replica 50 uA, not the 64 uA of the plan.
    * - R3
      - With RF near 404 ohm for a 17 dB gain, the NF at 85 C came to 4.4 to
        4.9 dB before any layout. The RF share of a matched stage is
@@ -128,8 +137,10 @@ R20 was found by the MiM bench while the array generator was brought up.
        30 uA, ibias 20 uA. The PMOS replica is held at the VSD of Mp. The
        cascode first proposed for this is replaced by the options of R10.
      - Sizing report, lines "supply current" (ngspice .op of the HG core
-       and its bias: 3.353 mA at worst, ff 85 C). op bench, row idd, at every
-       corner: not run yet.
+       and its bias: 3.353 mA at worst, ff 85 C). op bench, row idd, on the
+       schematic in the signoff run of 2026-12-22: 3.236 to 3.340 mA, worst
+       at ff 85 C, and 3.01 to 3.72 mA over 30 mismatch samples at tt (row
+       idd_mc). After layout: not run yet.
    * - R9
      - Over the 0.3 to 1.5 V output range of the charge pump, only 0.3 V is
        left at each end for a cascode, a source and a switch. A one-sided
@@ -152,8 +163,8 @@ R20 was found by the MiM bench while the array generator was brought up.
        current-source header.
      - Sizing report, lines "supply current": scheme c, the current-source
        header, chosen by blocks/lna/bias.tcl at the eleven corners (study in
-       doc/lna_sizing.rst, section Bias scheme). op bench, row idd: not run
-       yet.
+       doc/lna_sizing.rst, section Bias scheme). op bench, row idd, on the
+       schematic: met at every corner (see R8).
    * - R11
      - settle_ns compares the tone with its own final amplitude, so the wake
        row passes when the LNA never reaches its HG gain or is still

@@ -56,13 +56,18 @@ proc rfc::spice_include {name} {
     return ".include \[file normalize \[file dirname \[abs_sym_path $sym\]\]/../spice/$name.spice\]"
 }
 
-# Pins stack down the left side for inputs and the right side for the rest.
+# Pins stack down the left side for inputs and the right side for the rest. The
+# inputs are g unless INFO names them under the key left.
 proc rfc::symbol_text {name info} {
     set ports [dict get $info ports]
+    set inputs {g}
+    if {[dict exists $info left]} {
+        set inputs [dict get $info left]
+    }
     set left {}
     set right {}
     foreach port $ports {
-        if {$port in {g}} {
+        if {$port in $inputs} {
             lappend left $port
         } else {
             lappend right $port

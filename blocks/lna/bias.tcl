@@ -1,6 +1,4 @@
 # LNA BIAS
-# In HG every slice is on, so the core is drawn as one slice of units unit cells.
-
 namespace eval rfc::lna_bias {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
@@ -156,6 +154,7 @@ proc rfc::lna_bias::segment {name a b um} {
 }
 
 # Ports vdd vss ibias rf_out g pb vcas, with pb driven by the bench in scheme c_fixed
+# In HG every slice is on, so the core is drawn as one slice of all its units.
 proc rfc::lna_bias_netlist {sizing {cell lna_bias}} {
     set sizing [rfc::lna_bias_check $sizing]
     dict with sizing {}
