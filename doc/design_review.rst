@@ -9,10 +9,10 @@ found afterwards on the schematic of the corrected plan, and R11 is a case
 from a second review.
 
 The LNA's sizing (blocks/lna/sizing.tcl) covers rows R3 to R6, R8, R10,
-R14 and R15 with lines of its report, and the op and pd benches have run on
-the LNA schematic (rows R1, R8 and R10). The ac, noise and wake benches, the
-layout, the sequencer and the charge pump are not built yet, so the other
-runs named in rows R1 to R11 have not been run. R12 was found on the
+R14 and R15 with lines of its report, and the op, pd, ac and noise benches
+and the two spec faults have run on the LNA schematic (rows R1, R3 to R6, R8
+and R10). The wake bench, the layout, the sequencer and the charge pump are
+not built yet, so the other runs named in rows R1 to R11 have not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -78,7 +78,8 @@ R20 was found by the MiM bench while the array generator was brought up.
      - Sizing report, lines "F - 1 as shares at 85 C" (1.446 at ss 85 C,
        RF 0.261, in the blocks/lna/sizing.tcl run of 2026-12-22) and
        "noise parameters", held to ngspice by tests/tclsh/lna_sizing.tcl.
-       noise bench, row nf, at every corner: not run yet.
+       noise bench, row nf, on the schematic in the signoff run of
+       signoff/lna.toml of 2026-12-22: 2.69 to 4.13 dB, worst at ss 85 C.
    * - R4
      - One res_high_po_0p35 segment is above 1 kohm, so RF cannot be a
        series string. At the low resistor corner RF falls by about 15 % and
@@ -91,8 +92,9 @@ R20 was found by the MiM bench while the array generator was brought up.
        32 % drop for short segments did not hold. ngspice on the model gives
        13.7 % at 0.5 um and 14.5 % at 5 um (ll against tt, 27 C).
      - Sizing report, line "gain with R and C low against ss" (19.29 dB at
-       ss 85 C on the nodal model). Crossings run on the schematic and after
-       layout, and fault entry rf_halved: not run yet.
+       ss 85 C on the nodal model). Fault entry rf_halved on the schematic
+       (signoff run of 2026-12-22): caught, 13.85 dB at ff -40 C. Crossings
+       run on the schematic and after layout: not run yet.
    * - R5
      - Halving the input fingers halves gm and doubles the output
        resistance, and Rin rises by only about 1/gm (to 70 to 90 ohm). S11
@@ -105,8 +107,10 @@ R20 was found by the MiM bench while the array generator was brought up.
        same fault does not depend on this.
      - Sizing report, lines "fault predictions": on the nodal model NF
        reaches 5.48 dB and S11 stays at -11.83 dB or better, so only the nf
-       entry is predicted to catch. Both fault entries on the schematic: not
-       run yet.
+       entry is predicted to catch. Both fault entries on the schematic
+       (signoff run of 2026-12-22): input_fingers_halved_nf caught, 4.515 dB
+       at ss 85 C; input_fingers_halved_s11 not caught, S11 -13.0 dB at
+       worst, kept as an entry and listed in signoff/pending.
    * - R6
      - Switching slices alone puts LG1 only 1.8 to 4.2 dB and LG2 5 to
        9.8 dB below HG, because the feedback sets the gain through RF and
@@ -116,8 +120,9 @@ R20 was found by the MiM bench while the array generator was brought up.
        slices that are off in HG. They are sized for steps of 7 and 12 dB on
        RF/Rs - 1.
      - Sizing report, lines "LG segments" (6 and 7 segments of 2 um, steps
-       of 7.25 and 12.34 dB at tt on the nodal model). ac bench in LG1 and
-       LG2, rows lg1_step and lg2_step: not run yet.
+       of 7.25 and 12.34 dB at tt on the nodal model). ac bench, rows
+       lg1_step and lg2_step, on the schematic (signoff run of 2026-12-22):
+       6.14 to 7.53 dB and 11.04 to 13.46 dB, least at fs -40 C.
    * - R7
      - A wake pulse shorter than one clock raised bias_en directly, but the
        synchroniser never saw it. The state machine stayed in power-down

@@ -47,7 +47,7 @@ The cells of the catalogue, their extracted figures and the resistor and MiM val
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and signoff/lna.toml. The LNA has no layout yet, so signoff/lna.toml holds its schematic (views/spice/lna.spice) to the rows through the op and pd benches (benches/op.sp, benches/pd.sp). Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
+The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and signoff/lna.toml. The LNA has no layout yet, so signoff/lna.toml holds its schematic (views/spice/lna.spice) to the rows through the op, pd, ac and noise benches (benches/op.sp, pd.sp, ac.sp, noise.sp), and plants the faults of the specification as patches of blocks/lna/lna.sizing (tests/faults/). The LNA is described in doc/lna.rst. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
 
 The limits and the pending list are locked. signoff/*.limits.toml are copies of the locked files, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
