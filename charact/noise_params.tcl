@@ -12,7 +12,7 @@ namespace eval rfc {
     variable noise_pivot_limit 1e-12
     variable noise_neutral_farad 1e-9
 }
-source [file join $rfc::noise_root charact corners.tcl]
+source [file join $rfc::noise_root charact tables.tcl]
 source [file join $rfc::noise_root charact input_unit.tcl]
 source [file join $rfc::noise_root charact gate_resistance.tcl]
 
@@ -354,16 +354,7 @@ proc rfc::noise_points {log impedances frequency operating_names} {
 }
 
 proc rfc::noise_scratch {} {
-    global env
-    set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-    for {set attempt 0} {$attempt < 100} {incr attempt} {
-        set path [file join $base rfc-noise-params-[pid]-[clock microseconds]-$attempt]
-        if {![file exists $path]} {
-            file mkdir $path
-            return $path
-        }
-    }
-    error "noise_params: no scratch directory under $base"
+    return [rfc::charact::scratch noise-params]
 }
 
 # FIT

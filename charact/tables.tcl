@@ -116,6 +116,20 @@ proc rfc::charact::read_file {path} {
     return $text
 }
 
+# a new scratch folder under TMPDIR (or /tmp) named after PREFIX
+proc rfc::charact::scratch {prefix} {
+    global env
+    set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set path [file join $base rfc-$prefix-[pid]-[clock microseconds]-$attempt]
+        if {![file exists $path]} {
+            file mkdir $path
+            return $path
+        }
+    }
+    error "$prefix: no scratch directory under $base"
+}
+
 proc rfc::charact::is_number {value} {
     return [string is double -strict $value]
 }

@@ -391,19 +391,6 @@ proc rfc::lna_bias_figures {printed replica_ratio probes} {
 }
 
 # RUNS
-proc rfc::lna_bias::scratch {} {
-    global env
-    set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-    for {set attempt 0} {$attempt < 100} {incr attempt} {
-        set path [file join $base rfc-lna-bias-[pid]-[clock microseconds]-$attempt]
-        if {![file exists $path]} {
-            file mkdir $path
-            return $path
-        }
-    }
-    error "lna_bias: no scratch directory under $base"
-}
-
 proc rfc::lna_bias::limits_file {} {
     variable root
     return [file join $root signoff lna.limits.toml]
@@ -428,7 +415,7 @@ proc rfc::lna_bias_measure {netlist probes replica_ratio ibias_ua {corner_names 
         error "lna_bias: ngspice is not on PATH"
     }
 
-    set work [rfc::lna_bias::scratch]
+    set work [rfc::charact::scratch lna-bias]
     set spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
     set runs {}
     try {

@@ -4,31 +4,11 @@ namespace eval rfc::pd_state {
     variable root [file dirname [file dirname $here]]
 }
 
-proc rfc::pd_state::models {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "pd_state: PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $path]} {
-        error "pd_state: no model library $path"
-    }
-    return $path
-}
-
-proc rfc::pd_state::read_file {path} {
-    if {![file readable $path]} {
-        error "pd_state: no file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
+source [file join $rfc::pd_state::root charact tables.tcl]
 
 # node -> volts of every node of instance xdut in an ngspice log of "print all"
 proc rfc::pd_state::nodes {log} {
-    set text [read_file $log]
+    set text [rfc::charact::read_file $log]
     foreach pattern {{(?i)^\s*(error|fatal)} {(?i)timestep too small} {(?i)singular}} {
         if {[regexp -line -- $pattern $text line]} {
             error "pd_state: $log: ngspice reports '[string trim $line]'"
@@ -64,14 +44,12 @@ proc rfc::pd_state::main {arguments} {
             default { error "pd_state: unknown option $option" }
         }
     }
-    read_file $netlist
-    set bench [read_file [file join $root benches pd.sp]]
-    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] rfc-pd-state-[pid]]
-    file delete -force $work
-    file mkdir $work
+    rfc::charact::read_file $netlist
+    set bench [rfc::charact::read_file [file join $root benches pd.sp]]
+    set work [rfc::charact::scratch pd-state]
     try {
         set lines [split $bench \n]
-        set deck [join [concat [lrange $lines 0 0] [list ".lib [models] tt" ".temp 27" ".include $netlist"] \
+        set deck [join [concat [lrange $lines 0 0] [list ".lib [rfc::charact::models] tt" ".temp 27" ".include $netlist"] \
             [lrange $lines 1 end]] \n]
         set deck [string map [list ".endc" "print all\n.endc"] $deck]
         set f [open [file join $work state.sp] w]

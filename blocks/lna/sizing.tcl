@@ -538,11 +538,13 @@ proc rfc::lna::report {directory point corners {bias {}}} {
     }
 
     # R LOW AGAINST SS
-    lappend out "" "gain with R and C low against ss"
+    variable gain_low_r_budget_db
+    lappend out "" "gain with R and C low against ss (budget [format %g $gain_low_r_budget_db] dB)"
     foreach corner {ss_cold ss_hot} {
         set low [evaluate $directory $point $corner [dict get $corners $corner] hg {rf_corner ll c_corner ll}]
-        lappend out [line "  $corner" [format "gain %.2f dB, S11 %.2f dB, NF %.2f dB" \
-            [dict get $low gain_db] [dict get $low s11_db] [dict get $low nf_db]]]
+        lappend out [line "  $corner" [format "gain %.2f dB, S11 %.2f dB, NF %.2f dB; budget %s" \
+            [dict get $low gain_db] [dict get $low s11_db] [dict get $low nf_db] \
+            [expr {[dict get $low gain_db] >= $gain_low_r_budget_db ? "met" : "missed"}]]]
     }
 
     # LG STEPS

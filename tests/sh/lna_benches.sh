@@ -36,64 +36,10 @@ if [[ -n $missing ]]; then
     for name in idd_resistor ratios_steps ratios_reversed ipd_resistor ipd_ibias no_operating_point no_figure; do
         fail "$name" "not run: $missing"
     done
-    # R1 ON THE SCHEMATIC
-# With only slice 0 on (LG2), pb and every Mp gate stay within 10 mV of their HG values,
-# at tt and at the ss and ff corners.
-netlist=$root/views/spice/lna.spice
-declare -A temps=([tt]=27 [ss_cold]=-40 [ss_hot]=85 [ff_cold]=-40 [ff_hot]=85)
-for corner in tt ss_cold ss_hot ff_cold ff_hot; do
-    {
-        head -n 1 "$root/benches/op.sp"
-        echo ".lib $models ${corner%_*}"
-        echo ".temp ${temps[$corner]}"
-        echo ".include $netlist"
-        tail -n +2 "$root/benches/op.sp"
-    } >"$work/r1_$corner.sp"
-    simulate "$work/r1_$corner.sp" "$work/r1_$corner.log" &
-done
-wait
-for corner in tt ss_cold ss_hot ff_cold ff_hot; do
-    why=$(log_fault "$work/r1_$corner.log")
-    for name in r1_pb_shift_mv r1_pg_shift_mv; do
-        [[ -n $why ]] && break
-        value=$(figure "$work/r1_$corner.log" $name 1 1)
-        why=$(awk -v value="$value" -v name="$name" 'BEGIN {
-            if (value ~ /^!/) print name ": " value
-            else if (!(value >= 0 && value < 10)) print name " " value " mV, not below 10 mV"
-        }')
+    for name in r1_tt r1_ss_cold r1_ss_hot r1_ff_cold r1_ff_hot pd_state_rebuilds pd_state_no_netlist pd_state_garbled; do
+        fail "$name" "not run: $missing"
     done
-    [[ -z $why ]] && pass "r1_$corner" || fail "r1_$corner" "$why"
-done
-
-# POWER-DOWN STATE
-# the committed fixture is what its generator writes now, and bad inputs stop it
-driver=$root/blocks/lna/pd_state.tcl
-if TMPDIR=$work tclsh "$driver" --out "$work/state.ic" >/dev/null 2>"$work/state.err" \
-        && cmp -s "$work/state.ic" "$root/benches/lna_pd_state.ic"; then
-    pass pd_state_rebuilds
-else
-    fail pd_state_rebuilds "the rebuilt state differs or failed: $(head -c 200 "$work/state.err")"
-fi
-out=$(tclsh "$driver" --netlist "$work/none.spice" --out "$work/none.ic" 2>&1)
-[[ $? -ne 0 && $out == *"no file"*none.spice* && ! -e $work/none.ic ]] \
-    && pass pd_state_no_netlist || fail pd_state_no_netlist "$out"
-printf 'xdut.pb = 1.75\nxdut.vcas = abc\n' >"$work/garbled.log"
-printf 'xdut.vcas = 0.17\n' >"$work/short.log"
-out=$(tclsh <<TCL 2>&1
-source $driver
-foreach log {garbled short} {
-    if {![catch {rfc::pd_state::nodes $work/\$log.log} message]} {
-        puts "accepted \$log"
-    } else {
-        puts \$message
-    }
-}
-TCL
-)
-[[ $out == *"garbled line"* && $out == *"no node xdut.pb"* && $out != *accepted* ]] \
-    && pass pd_state_garbled || fail pd_state_garbled "$out"
-
-echo END
+    echo END
     exit 0
 fi
 
