@@ -227,7 +227,7 @@ proc rfc::noise_read_log {path {operating_names {}} {expected {}}} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|warning from checkvalid|timestep too small|unable to open|no such|aborted|singular matrix} $line]} {
+        if {[rfc::charact::ngspice_fault $line] ne ""} {
             error "noise_params: $path line $line_number: ngspice: [string trim $line]"
         }
         if {[string match "Doing analysis at TEMP*" $line]} {

@@ -116,6 +116,18 @@ proc rfc::charact::read_file {path} {
     return $text
 }
 
+# the first line of an ngspice log that reports a failed run, as "line N: TEXT", or ""
+proc rfc::charact::ngspice_fault {text} {
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|warning from checkvalid|timestep too small|unable to open|no such|aborted|singular matrix|no convergence} $line]} {
+            return "line $number: [string trim $line]"
+        }
+    }
+    return ""
+}
+
 # a new scratch folder under TMPDIR (or /tmp) named after PREFIX
 proc rfc::charact::scratch {prefix} {
     global env
@@ -142,10 +154,9 @@ proc rfc::charact::parse_log {path device length corner_name corner} {
     variable densities
     variable finger_width
     set text [read_file $path]
-    foreach pattern {{(?i)^\s*(error|fatal)} {failed!} {(?i)timestep too small} {(?i)aborted}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "charact: $path: ngspice reports '[string trim $line]'"
-        }
+    set fault [ngspice_fault $text]
+    if {$fault ne ""} {
+        error "charact: $path: ngspice reports $fault"
     }
     if {![string match "*Doing analysis at TEMP*" $text]} {
         error "charact: $path: ngspice ran no analysis"

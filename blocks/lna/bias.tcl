@@ -318,7 +318,7 @@ proc rfc::lna_bias_read_log {path names} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|warning from checkvalid|timestep too small|unable to open|no such|aborted|singular matrix|no convergence} $line]} {
+        if {[rfc::charact::ngspice_fault $line] ne ""} {
             error "$path line $line_number: ngspice: [string trim $line]"
         }
         if {[string match "Doing analysis at TEMP*" $line]} {

@@ -9,10 +9,9 @@ source [file join $rfc::pd_state::root charact tables.tcl]
 # node -> volts of every node of instance xdut in an ngspice log of "print all"
 proc rfc::pd_state::nodes {log} {
     set text [rfc::charact::read_file $log]
-    foreach pattern {{(?i)^\s*(error|fatal)} {(?i)timestep too small} {(?i)singular}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "pd_state: $log: ngspice reports '[string trim $line]'"
-        }
+    set fault [rfc::charact::ngspice_fault $text]
+    if {$fault ne ""} {
+        error "pd_state: $log: ngspice reports $fault"
     }
     set nodes [dict create]
     foreach line [split $text \n] {

@@ -134,9 +134,10 @@ out=$(tclsh "$driver" --netlist "$work/none.spice" --out "$work/none.ic" 2>&1)
     && pass pd_state_no_netlist || fail pd_state_no_netlist "$out"
 printf 'xdut.pb = 1.75\nxdut.vcas = abc\n' >"$work/garbled.log"
 printf 'xdut.vcas = 0.17\n' >"$work/short.log"
+printf 'xdut.pb = 1.75\nxdut.vcas = 0.17\nError: singular matrix\n' >"$work/failed.log"
 out=$(tclsh <<TCL 2>&1
 source $driver
-foreach log {garbled short} {
+foreach log {garbled short failed} {
     if {![catch {rfc::pd_state::nodes $work/\$log.log} message]} {
         puts "accepted \$log"
     } else {
@@ -145,7 +146,7 @@ foreach log {garbled short} {
 }
 TCL
 )
-[[ $out == *"garbled line"* && $out == *"no node xdut.pb"* && $out != *accepted* ]] \
+[[ $out == *"garbled line"* && $out == *"no node xdut.pb"* && $out == *"ngspice reports line 3"* && $out != *accepted* ]] \
     && pass pd_state_garbled || fail pd_state_garbled "$out"
 
 echo END
