@@ -31,6 +31,41 @@ The common keys are:
    * - ring
      - none, ptap or nwell
 
+Parameter bounds
+----------------
+
+Every dict is checked before anything is drawn, and a value outside its bounds
+stops the generator with a message that names the key. The upper bounds are
+these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keys
+     - Bound
+     - Reason
+   * - w, l of nfet_01v8 and pfet_01v8
+     - 1010 um and 20.2 um per finger
+     - the far edges of the kit's model bins, beyond which ngspice finds no model
+   * - w, l of cap_mim_m3_1
+     - 30 um
+     - the largest unit that the kit's device procedure draws
+   * - fingers, multiplier, dummies, ratio, weights, switch_fingers, l of
+       res_high_po_0p35, width and height of a ring
+     - no side of the cell above 1000 um
+     - the LNA, the largest block planned, is about 200 um on a side
+
+The extent is estimated from the keys before drawing: the finger columns,
+islands, units or segments at their pitch, plus an allowance for taps, rings
+and routing lines that is an upper bound from each generator's geometry. Over
+the parameter tests (tests/tcl/params.tcl, every catalogue cell among them)
+the estimate is never below the drawn cell and at most 3 um above it. At
+l = 0.15 um a mos_array row without a ring holds up to 2320 finger columns,
+and at l = 20 um 49.
+When a side is too long, the message names dummies if the dummy columns
+outnumber the device columns, and otherwise the largest of the counts that
+multiply into them.
+
 MOS finger array
 ----------------
 

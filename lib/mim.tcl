@@ -4,6 +4,7 @@ namespace eval rfc {
     array set mim_models {
         cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_1
     }
+    variable mim_gap 1.2            ;# between units, for the met4 bridges and via3
 }
 
 proc rfc::mim_array {name params} {
@@ -11,6 +12,7 @@ proc rfc::mim_array {name params} {
     # sheet, which is the bottom plate of every unit. The top plates are joined on met4
     # and leave the array through one column gap above it.
     variable mim_models
+    variable mim_gap
     check_mim_array $params
     dict with params {}
     set model $mim_models($device)
@@ -31,7 +33,7 @@ proc rfc::mim_array {name params} {
     set plate_x [expr {$inset_x - $top_over}]
     set plate_y [expr {$inset_y - $top_over}]
     set bottom_over [iu 0.2]
-    set gap [iu 1.2]
+    set gap [iu $mim_gap]
     set bridge_half [iu 0.5]
     set exit_half [iu 0.3]
     set via_half [iu 0.16]

@@ -84,12 +84,14 @@ proc rfc::check_on_grain {generator key value} {
 
 proc rfc::check_mos_array {params} {
     check_mos mos_array $params
+    check_extent mos_array $params
 }
 
 # the keys that every generator built on MOS arrays shares
 proc rfc::check_mos {g params} {
     variable devices
     variable device_min
+    variable device_max
     variable ring_types
     check_keys $g $params
 
@@ -98,11 +100,15 @@ proc rfc::check_mos {g params} {
         fail $g device "unknown device '$device', expected one of $devices($g)"
     }
     lassign $device_min($device) wmin lmin
-    foreach {key min} [list w $wmin l $lmin] {
+    lassign $device_max($device) wmax lmax
+    foreach {key min max} [list w $wmin $wmax l $lmin $lmax] {
         set value [dict get $params $key]
         check_on_grain $g $key $value
         if {$value < $min - 1e-9} {
             fail $g $key "$value um is below the $device minimum of $min um"
+        }
+        if {$value > $max + 1e-9} {
+            fail $g $key "$value um is above the $max um edge of the kit's $device model bins"
         }
     }
     foreach key {fingers multiplier} {
@@ -143,6 +149,7 @@ proc rfc::check_ring_cell {params} {
             fail $g $key "$value um is below the 1 um inner size of a ring"
         }
     }
+    check_extent $g $params
 }
 
 proc rfc::check_cc_pair {params} {
@@ -155,6 +162,7 @@ proc rfc::check_cc_pair {params} {
     if {[dict get $params fingers] % 2} {
         fail $g fingers "[dict get $params fingers] fingers cannot be split into the two halves of ABBA"
     }
+    check_extent $g $params
 }
 
 proc rfc::check_cascode_mirror {params} {
@@ -168,6 +176,7 @@ proc rfc::check_cascode_mirror {params} {
     if {$form ni {plain wide}} {
         fail $g form "unknown form '$form', expected plain or wide"
     }
+    check_extent $g $params
 }
 
 proc rfc::check_switch_slices {params} {
@@ -190,6 +199,7 @@ proc rfc::check_switch_slices {params} {
     if {($value - [dict get $params fingers]) % 2} {
         fail $g switch_fingers "$value and [dict get $params fingers] fingers differ by an odd count"
     }
+    check_extent $g $params
 }
 
 proc rfc::check_mim_array {params} {
@@ -227,6 +237,7 @@ proc rfc::check_mim_array {params} {
     if {$ring ni {none ptap}} {
         fail $g ring "unknown ring type '$ring', expected none or ptap"
     }
+    check_extent $g $params
 }
 
 proc rfc::check_res_string {params} {
@@ -273,4 +284,154 @@ proc rfc::check_res_string {params} {
     if {$connect ni {series parallel}} {
         fail $g connect "unknown connection '$connect', expected series or parallel"
     }
+    check_extent $g $params
+}
+
+# CELL EXTENT
+# A cell's two sides are estimated before anything is drawn: the repeated parts (finger
+# columns, islands, MiM units, resistor segments) at their pitch, plus an allowance for
+# the tap columns, ring, well and routing lines around them. The allowances are upper
+# bounds taken from the generators' geometry, and tests/tcl/params.tcl holds every
+# estimate against the drawn cell.
+
+namespace eval rfc {
+    # x and y allowance in um, per generator, without a ring and with one
+    variable extent_allowance
+    array set extent_allowance {
+        mos_array,none      {2.08 2.65}
+        mos_array,ring      {2.52 5.17}
+        cc_pair,none        {0.61 7.27}
+        cc_pair,ring        {3.13 9.79}
+        cascode_mirror,none {0.92 7.33}
+        cascode_mirror,ring {3.44 9.85}
+        switch_slices,none  {0.61 6.89}
+        switch_slices,ring  {3.13 9.41}
+        mim_array,none      {1.10 3.20}
+        mim_array,ring      {3.26 5.36}
+        res_string,none     {2.19 0}
+        res_string,ring     {2.52 2.52}
+        ring_cell,ring      {1.99 1.99}
+    }
+}
+
+proc rfc::check_extent {g params} {
+    variable cell_side_max
+    foreach {side estimate} [extent $g $params] {
+        lassign $estimate span key
+        if {$span > $cell_side_max + 1e-6} {
+            fail $g $key "'[dict get $params $key]' makes the cell about [format %.3f $span] um in $side, above the $cell_side_max um limit on a side"
+        }
+    }
+}
+
+# {x {um key} y {um key}}, the key being the one that the side grows with most
+proc rfc::extent {g params} {
+    variable extent_allowance
+    set kind [expr {$g eq "ring_cell" || [dict get $params ring] ne "none" ? "ring" : "none"}]
+    lassign $extent_allowance($g,$kind) mx my
+    lassign [extent_$g $params] x xkey y ykey
+    return [list x [list [expr {$x + $mx}] $xkey] y [list [expr {$y + $my}] $ykey]]
+}
+
+# Names dummies where the dummy columns outnumber the device columns, and otherwise the
+# greatest of FACTORS, a list of key and value pairs whose product the device columns
+# grow with. Ties go to the first.
+proc rfc::extent_key {factors device_columns dummy_columns} {
+    if {$dummy_columns > $device_columns} {
+        return dummies
+    }
+    lassign $factors key most
+    foreach {other value} [lrange $factors 2 end] {
+        if {$value > $most} {
+            set key $other
+            set most $value
+        }
+    }
+    return $key
+}
+
+# diffusion length of a row of COLUMNS fingers
+proc rfc::mos_row {columns l} {
+    set sd [expr {[r licon.1] + 2 * [r licon.11]}]
+    return [expr {$columns * ($l + $sd) + $sd}]
+}
+
+# Tap column to tap column of an island of COLUMNS fingers, as lib/mos.tcl places the
+# columns; islands side by side share them, so their steps add up.
+proc rfc::island_step {columns l} {
+    set reach [iu [expr {[r difftap.3] + 0.125}]]
+    set xl [track_snap met1 [expr {-$reach}] -1]
+    set xr [track_snap met1 [expr {round([mos_row $columns $l] / $rfc::grain) + $reach}] 1]
+    return [um [expr {$xr - $xl}]]
+}
+
+proc rfc::extent_mos_array {params} {
+    dict with params {}
+    set device_columns [expr {$fingers * $multiplier}]
+    set dummy_columns [expr {2 * $dummies}]
+    set key [extent_key [list fingers $fingers multiplier $multiplier] $device_columns $dummy_columns]
+    return [list [mos_row [expr {$device_columns + $dummy_columns}] $l] $key $w w]
+}
+
+proc rfc::extent_cc_pair {params} {
+    dict with params {}
+    set islands [expr {4 * $multiplier}]
+    set island [island_step [expr {$fingers / 2 + 2 * $dummies}] $l]
+    set key [extent_key [list fingers $fingers multiplier $multiplier] \
+        [expr {$islands * $fingers / 2}] [expr {$islands * 2 * $dummies}]]
+    return [list [expr {$islands * $island}] $key $w w]
+}
+
+proc rfc::extent_cascode_mirror {params} {
+    dict with params {}
+    set input [expr {$fingers * $multiplier}]
+    set output [expr {$input * $ratio}]
+    set x [expr {[island_step [expr {$input + 2 * $dummies}] $l] + [island_step [expr {$output + 2 * $dummies}] $l]}]
+    set key [extent_key [list fingers $fingers multiplier $multiplier ratio $ratio] \
+        [expr {$input + $output}] [expr {4 * $dummies}]]
+    return [list $x $key [expr {2 * $w}] w]
+}
+
+proc rfc::extent_switch_slices {params} {
+    dict with params {}
+    set widest [expr {max($fingers, $switch_fingers)}]
+    set total 0
+    set x 0.0
+    foreach weight $weights {
+        set x [expr {$x + [island_step [expr {$widest * $multiplier * $weight + 2 * $dummies}] $l]}]
+        incr total $weight
+    }
+    set widest_key [expr {$switch_fingers > $fingers ? "switch_fingers" : "fingers"}]
+    set key [extent_key [list $widest_key $widest multiplier $multiplier weights $total] \
+        [expr {$widest * $multiplier * $total}] [expr {2 * $dummies * [llength $weights]}]]
+    return [list $x $key [expr {2 * $w}] w]
+}
+
+proc rfc::extent_mim_array {params} {
+    variable mim_gap
+    dict with params {}
+    set columns [expr {$fingers + 2 * $dummies}]
+    set rows [expr {$multiplier + 2 * $dummies}]
+    set x [expr {$columns * $w + ($columns - 1) * $mim_gap}]
+    set y [expr {$rows * $l + ($rows - 1) * $mim_gap}]
+    set xkey [extent_key [list fingers $fingers] $fingers [expr {2 * $dummies}]]
+    set ykey [extent_key [list multiplier $multiplier] $multiplier [expr {2 * $dummies}]]
+    return [list $x $xkey $y $ykey]
+}
+
+proc rfc::extent_res_string {params} {
+    variable res_pitch
+    variable res_head
+    variable res_head_half
+    variable res_length_delta
+    dict with params {}
+    set segments [expr {$fingers + 2 * $dummies}]
+    set x [expr {($segments - 1) * $res_pitch + 2 * $res_head_half}]
+    set y [expr {$l - $res_length_delta + 2 * $res_head}]
+    set key [extent_key [list fingers $fingers] $fingers [expr {2 * $dummies}]]
+    return [list $x $key $y l]
+}
+
+proc rfc::extent_ring_cell {params} {
+    return [list [dict get $params width] width [dict get $params height] height]
 }

@@ -91,9 +91,12 @@ proc rfc::res_string {name params} {
     set first [lindex $xs $D]
     set last [lindex $xs [expr {$D + $F - 1}]]
     if {$connect eq "parallel"} {
+        # a lone segment's straps take the stub of the series ends, or they may hold no
+        # met1 track for their pins
+        set reach [expr {max($last, $first + $stub)}]
         foreach {net y} [list r0 $ybot r1 $ytop] {
-            hwire m1 $first $last $y
-            lappend pins [list $net [expr {$first - $half}] [expr {$last + $half}] $y]
+            hwire m1 $first $reach $y
+            lappend pins [list $net [expr {$first - $half}] [expr {$reach + $half}] $y]
         }
     } else {
         hwire m1 $first [expr {$first + $stub}] $ybot

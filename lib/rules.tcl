@@ -57,6 +57,20 @@ namespace eval rfc {
         res_high_po_0p35 {0.35 0.51}
     }
 
+    # Device maximums (finger width, length): the far edges of the kit's model bins, in
+    # libs.tech/combined/continuous/models_fet.spice of sky130A (nshort_model and
+    # pshort_model, wmax 1.01e-3 and lmax 2.02e-5 in metres). ngspice finds no model past
+    # them. The 0p35 poly resistor's model has no bins; its length is held by the extent.
+    variable device_max
+    array set device_max {
+        nfet_01v8 {1010 20.2}
+        pfet_01v8 {1010 20.2}
+    }
+
+    # No generated cell is larger than this on a side. The LNA, the largest block of the
+    # plan, is about 200 um on a side, so a cell past the limit is a typing error.
+    variable cell_side_max 1000
+
     # MiM unit sides (least, greatest), as the kit's device procedure allows them
     variable mim_side
     array set mim_side {

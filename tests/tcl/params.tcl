@@ -30,16 +30,31 @@ proc build_into {name generator params dir} {
     rfc::write_views $name $info $dir
 }
 
-proc expect_rejected {name generator params key} {
+# PHRASE, where given, tells which of a key's bounds was met
+proc expect_rejected {name generator params key {phrase ""}} {
     check $name {
         set dir [fresh_dir]
         expect {[catch {build_into $name $generator $params $dir} message]} "accepted $params"
         expect {[string first "key '$key'" $message] >= 0} "message does not name key '$key': $message"
+        if {$phrase ne ""} {
+            expect {[string first $phrase $message] >= 0} "message does not say '$phrase': $message"
+        }
         set written [files_under $dir]
         expect {$written eq ""} "views written: $written"
     }
 }
 
+# sides of the loaded cell in um
+proc cell_size {name} {
+    load $name
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    return [list [rfc::um [expr {$x1 - $x0}]] [rfc::um [expr {$y1 - $y0}]]]
+}
+
+# Every drawn cell also holds the extent estimate to its drawn sides: never below them,
+# and at most 3 um above.
 proc expect_drawn {name generator params} {
     check $name {
         set dir [fresh_dir]
@@ -47,6 +62,15 @@ proc expect_drawn {name generator params} {
         foreach {sub ext} {mag mag spice spice lef lef sym sym} {
             set path [file join $dir $sub $name.$ext]
             expect {[file exists $path] && [file size $path] > 0} "no $sub view"
+        }
+        lassign [cell_size $name] x y
+        lassign [rfc::extent $generator $params] - estimate_x - estimate_y
+        foreach side {x y} {
+            set drawn [set $side]
+            set estimate [lindex [set estimate_$side] 0]
+            expect {$drawn <= $rfc::cell_side_max} "$drawn um in $side, above the limit"
+            expect {$estimate >= $drawn - 1e-6} "estimate $estimate um below the drawn $drawn um in $side"
+            expect {$estimate <= $drawn + 3.0} "estimate $estimate um more than 3 um above the drawn $drawn um in $side"
         }
     }
 }
@@ -147,6 +171,123 @@ expect_drawn string_l_min res_string [dict replace $string l 0.51]
 expect_drawn string_one_bare res_string [dict replace $string fingers 1 dummies 0 ring none]
 expect_drawn string_even_no_ring res_string [dict replace $string fingers 4 ring none]
 expect_drawn string_parallel res_string [dict replace $string connect parallel dummies 2 l 2.01]
+
+# MODEL BINS
+# The stated bounds against the kit's own bins: the least and greatest edges over every
+# bin of the device's model.
+check kit_bins {
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    set text [read_text $path]
+    foreach device {nfet_01v8 pfet_01v8} {
+        expect {[regexp -indices "\\.subckt\\s+sky130_fd_pr__${device}\\s" $text start]} "no subcircuit of $device in $path"
+        set end [string first .ends $text [lindex $start 1]]
+        set block [string range $text [lindex $start 0] $end]
+        set edges [dict create]
+        foreach key {lmin lmax wmin wmax} {
+            set values [lmap {- value} [regexp -all -inline "\\m$key\\s*=\\s*(\\S+)" $block] {expr {$value * 1e6}}]
+            expect {[llength $values] > 0} "no $key in the bins of $device"
+            dict set edges $key [lsort -real $values]
+        }
+        lassign $rfc::device_min($device) wmin lmin
+        lassign $rfc::device_max($device) wmax lmax
+        expect {abs([lindex [dict get $edges wmin] 0] - $wmin) < 1e-6} "least wmin [lindex [dict get $edges wmin] 0] um, stated $wmin"
+        expect {abs([lindex [dict get $edges lmin] 0] - $lmin) < 1e-6} "least lmin [lindex [dict get $edges lmin] 0] um, stated $lmin"
+        expect {abs([lindex [dict get $edges wmax] end] - $wmax) < 1e-6} "greatest wmax [lindex [dict get $edges wmax] end] um, stated $wmax"
+        expect {abs([lindex [dict get $edges lmax] end] - $lmax) < 1e-6} "greatest lmax [lindex [dict get $edges lmax] end] um, stated $lmax"
+    }
+}
+
+# UPPER BOUNDS
+# Counts are taken at l 20 um, where few fingers reach the 1000 um side. Each bound has
+# a case just inside it, which is drawn, and one just past it, which is rejected.
+set bins "model bins"
+set side "limit on a side"
+proc expect_bound {name generator params key inside past} {
+    global side
+    expect_drawn ${name}_inside $generator [dict replace $params $key $inside]
+    expect_rejected ${name}_past $generator [dict replace $params $key $past] $key $side
+}
+
+# MOS ARRAY, BOUNDS
+set long {device nfet_01v8 w 2 l 20 fingers 1 multiplier 1 dummies 0 ring none}
+expect_rejected bound_mos_w_past_bin mos_array [dict replace $mos w 1010.005] w $bins
+expect_rejected bound_mos_w_at_bin mos_array [dict replace $mos w 1010] w $side
+expect_rejected bound_mos_l_past_bin mos_array [dict replace $mos l 20.205] l $bins
+expect_drawn bound_mos_l_at_bin mos_array [dict replace $mos l 20.2 fingers 1]
+expect_bound bound_mos_w mos_array $long w 997.35 997.355
+expect_bound bound_mos_w_ring mos_array [dict replace $long ring ptap] w 994.83 994.835
+expect_bound bound_mos_fingers mos_array $long fingers 49 50
+expect_bound bound_mos_multiplier mos_array $long multiplier 49 50
+expect_bound bound_mos_dummies mos_array $long dummies 24 25
+expect_rejected bound_mos_fingers_over_multiplier mos_array [dict replace $long fingers 25 multiplier 2] fingers $side
+expect_rejected bound_mos_multiplier_over_fingers mos_array [dict replace $long fingers 2 multiplier 25] multiplier $side
+expect_rejected bound_mos_fingers_over_dummies mos_array [dict replace $long fingers 48 dummies 1] fingers $side
+expect_rejected bound_mos_garbled_w_inf mos_array [dict replace $mos w Inf] w
+expect_rejected bound_mos_garbled_l_nan mos_array [dict replace $mos l NaN] l
+
+# PAIR, MIRROR AND SLICES, BOUNDS
+foreach {generator base} [list cc_pair $pair cascode_mirror $mirror switch_slices $slices] {
+    expect_rejected bound_${generator}_w_past_bin $generator [dict replace $base w 1010.005] w $bins
+    expect_rejected bound_${generator}_w_at_bin $generator [dict replace $base w 1010] w $side
+    expect_rejected bound_${generator}_l_past_bin $generator [dict replace $base l 20.205] l $bins
+    expect_drawn bound_${generator}_l_at_bin $generator [dict replace $base l 20.2]
+}
+
+set long_pair [dict merge $long {fingers 2 pattern abba}]
+expect_bound bound_pair_w cc_pair $long_pair w 992.73 992.735
+expect_bound bound_pair_fingers cc_pair $long_pair fingers 24 26
+expect_bound bound_pair_multiplier cc_pair $long_pair multiplier 11 12
+expect_bound bound_pair_dummies cc_pair $long_pair dummies 5 6
+expect_rejected bound_pair_multiplier_over_fingers cc_pair [dict replace $long_pair fingers 4 multiplier 6] multiplier $side
+expect_rejected bound_pair_fingers_over_multiplier cc_pair [dict replace $long_pair fingers 14 multiplier 2] fingers $side
+
+set long_mirror [dict merge $long {ratio 1 form wide}]
+expect_bound bound_mirror_w cascode_mirror $long_mirror w 496.335 496.34
+expect_bound bound_mirror_fingers cascode_mirror $long_mirror fingers 24 25
+expect_bound bound_mirror_multiplier cascode_mirror $long_mirror multiplier 24 25
+expect_bound bound_mirror_ratio cascode_mirror [dict replace $long_mirror form plain] ratio 48 49
+expect_bound bound_mirror_dummies cascode_mirror $long_mirror dummies 11 12
+expect_rejected bound_mirror_ratio_over_fingers cascode_mirror [dict replace $long_mirror fingers 2 ratio 24] ratio $side
+expect_rejected bound_mirror_fingers_over_ratio cascode_mirror [dict replace $long_mirror fingers 17 ratio 2] fingers $side
+
+set long_slices [dict merge $long {weights 1 switch_fingers 1}]
+expect_bound bound_slices_w switch_slices $long_slices w 496.555 496.56
+expect_bound bound_slices_fingers switch_slices $long_slices fingers 49 51
+expect_bound bound_slices_switch_fingers switch_slices $long_slices switch_fingers 49 51
+expect_bound bound_slices_multiplier switch_slices $long_slices multiplier 49 50
+expect_bound bound_slices_weights switch_slices $long_slices weights {24 24} {25 25}
+expect_bound bound_slices_dummies switch_slices $long_slices dummies 24 25
+
+# MIM ARRAY, STRING AND RING, BOUNDS
+set wide_mim {device cap_mim_m3_1 w 30 l 30 fingers 1 multiplier 1 dummies 0 ring none}
+expect_bound bound_mim_fingers mim_array $wide_mim fingers 32 33
+expect_bound bound_mim_multiplier mim_array $wide_mim multiplier 31 32
+expect_bound bound_mim_fingers_ring mim_array [dict replace $wide_mim dummies 1 ring ptap] fingers 29 30
+
+set long_string {device res_high_po_0p35 w 0.35 l 2 fingers 1 multiplier 1 dummies 0 ring none connect series}
+expect_bound bound_string_fingers res_string $long_string fingers 1202 1203
+expect_bound bound_string_dummies res_string $long_string dummies 600 601
+expect_rejected bound_string_fingers_over_dummies res_string [dict replace $long_string fingers 603 dummies 300] fingers $side
+expect_bound bound_string_l res_string $long_string l 995.84 995.85
+expect_bound bound_string_l_ring res_string [dict replace $long_string ring ptap] l 993.32 993.33
+expect_drawn string_parallel_one res_string [dict replace $long_string connect parallel]
+expect_drawn string_parallel_one_dummies res_string [dict replace $long_string connect parallel dummies 2 ring ptap]
+
+expect_bound bound_ring_width ring_cell {ring ptap width 1 height 1} width 998.01 998.015
+expect_bound bound_ring_height ring_cell {ring nwell width 1 height 1} height 998.01 998.015
+
+# MUTATION SURVIVORS
+# Dicts that an earlier random mutation of the catalogue got past the checks.
+expect_rejected survivor_pair_w cc_pair {device nfet_01v8 w 100000 l 1 fingers 20 multiplier 1 dummies 1 ring ptap pattern abba} w $bins
+expect_rejected survivor_mos_fingers mos_array [dict replace $mos fingers 100000] fingers $side
+
+# CATALOGUE
+# every shipped cell against its extent estimate
+source [file join $root catalogue primitives.tcl]
+foreach entry $rfc_catalogue {
+    lassign $entry name generator params
+    expect_drawn $name $generator $params
+}
 
 file delete -force $scratch
 puts END

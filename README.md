@@ -29,7 +29,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built cell |
 | `make test` | `make`, the tests, the layout checks, then `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` |
 
-The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it.
+The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it. Widths and lengths must lie within the kit's model bins, and no cell may exceed 1000 um on a side (the Parameter bounds section of Primitive library).
 
 Three layout checks of the project's own run in Magic on the saved .mag of every cell, because extraction and LVS cannot see what they prove. The ring check proves that each ring asked for by a cell's parameters is closed in its tap, li and met1, encloses every device, and has tap contacts no farther apart than the ring pitch of lib/rules.tcl (0.40 um). Tap columns inside the ring are allowed and are not counted as ring contacts. The pin-grid check proves that every port label is centred on the sky130hd routing track of its layer (met1 to met4). The centroid check extracts each pair and mirror with Magic and proves that the gate-area centroids of a pair's two devices coincide within one grid step, and that every row of a mirror has dummies at both ends. For a resistor string it ties each extracted res_high_po_0p35 to its drawn body and proves that the segments at both ends of every row have both ends on b. Each check prints one line per cell and a count, and fails on a missing or unreadable .mag.
 
