@@ -11,6 +11,18 @@ namespace eval rfc {
     }
 }
 
+# width of a source/drain column in um
+proc rfc::mos_sd {} {
+    return [expr {[r licon.1] + 2 * [r licon.11]}]
+}
+
+# Tap columns of a row without a ring, on met1 tracks beyond its diffusion from X0 to X1
+# (internal units). The extent estimate of lib/params.tcl steps islands by them.
+proc rfc::mos_tap_columns {x0 x1} {
+    set reach [iu [expr {[r difftap.3] + 0.125}]]
+    return [list [track_snap met1 [expr {$x0 - $reach}] -1] [track_snap met1 [expr {$x1 + $reach}] 1]]
+}
+
 # Net of source/drain column c (0 at the left end of the diffusion).
 proc rfc::mos_column_net {c dummies fingers} {
     if {$c < $dummies || $c > $dummies + $fingers} {
@@ -34,7 +46,7 @@ proc rfc::mos_array {name params {island 0}} {
     set T [expr {$F + 2 * $D}]
     set W [iu $w]
     set L [iu $l]
-    set sd [iu [expr {[r licon.1] + 2 * [r licon.11]}]]
+    set sd [iu [mos_sd]]
     set p [expr {$L + $sd}]
     set half_sd [expr {$sd / 2}]
     set xmax [expr {$T * $p + $sd}]
@@ -200,10 +212,8 @@ proc rfc::mos_array {name params {island 0}} {
     set tap_info {}
     set tap_columns {}
     if {$ring eq "none"} {
-        set space [iu [r difftap.3]]
         set tap_half [iu 0.125]
-        set xl [track_snap met1 [expr {$xo - $space - $tap_half}] -1]
-        set xr [track_snap met1 [expr {$xo + $xmax + $space + $tap_half}] 1]
+        lassign [mos_tap_columns $xo [expr {$xo + $xmax}]] xl xr
         set c120 [iu [r licon.7]]
         foreach x [list $xl $xr] {
             rect $tap [expr {$x - $tap_half}] [expr {$y0 - $c120}] [expr {$x + $tap_half}] [expr {$y1 + $c120}]

@@ -352,16 +352,14 @@ proc rfc::extent_key {factors device_columns dummy_columns} {
 
 # diffusion length of a row of COLUMNS fingers
 proc rfc::mos_row {columns l} {
-    set sd [expr {[r licon.1] + 2 * [r licon.11]}]
+    set sd [mos_sd]
     return [expr {$columns * ($l + $sd) + $sd}]
 }
 
-# Tap column to tap column of an island of COLUMNS fingers, as lib/mos.tcl places the
-# columns; islands side by side share them, so their steps add up.
+# Tap column to tap column of an island of COLUMNS fingers; islands side by side share
+# their columns, so their steps add up.
 proc rfc::island_step {columns l} {
-    set reach [iu [expr {[r difftap.3] + 0.125}]]
-    set xl [track_snap met1 [expr {-$reach}] -1]
-    set xr [track_snap met1 [expr {round([mos_row $columns $l] / $rfc::grain) + $reach}] 1]
+    lassign [mos_tap_columns 0 [expr {round([mos_row $columns $l] / $rfc::grain)}]] xl xr
     return [um [expr {$xr - $xl}]]
 }
 
