@@ -27,7 +27,9 @@ The common keys are:
    * - multiplier
      - parallel copies (rows of a MiM array)
    * - dummies
-     - dummy fingers, segments or units at each end
+     - dummy fingers, segments or units at each end; at least 1 for a
+       cascode mirror and a resistor string, which carry dummies at both ends
+       of every row, and 0 allowed elsewhere
    * - ring
      - none, ptap or nwell
 

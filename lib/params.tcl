@@ -134,6 +134,15 @@ proc rfc::check_mos {g params} {
     }
 }
 
+# Mirrors and resistor strings must end every row in a dummy, as the centroid check asks,
+# so a count below 1 is refused here rather than after drawing.
+proc rfc::check_end_dummies {g params} {
+    set value [dict get $params dummies]
+    if {![is_count $value] || $value < 1} {
+        fail $g dummies "'$value' is below 1; a [expr {$g eq "res_string" ? "resistor string" : "mirror"}] carries dummies at both ends of every row"
+    }
+}
+
 proc rfc::check_ring_cell {params} {
     variable ring_types
     set g ring_cell
@@ -176,6 +185,7 @@ proc rfc::check_cascode_mirror {params} {
     if {$form ni {plain wide}} {
         fail $g form "unknown form '$form', expected plain or wide"
     }
+    check_end_dummies $g $params
     check_extent $g $params
 }
 
@@ -276,6 +286,7 @@ proc rfc::check_res_string {params} {
     if {![is_count $value]} {
         fail $g dummies "'$value' is not a whole number"
     }
+    check_end_dummies $g $params
     set ring [dict get $params ring]
     if {$ring ni {none ptap}} {
         fail $g ring "unknown ring type '$ring', expected none or ptap; the string sits on the substrate"

@@ -107,6 +107,10 @@ expect_rejected mirror_ratio_zero cascode_mirror [dict replace $mirror ratio 0] 
 expect_rejected mirror_ratio_fraction cascode_mirror [dict replace $mirror ratio 1.5] ratio
 expect_rejected mirror_unknown_form cascode_mirror [dict replace $mirror form folded] form
 expect_rejected mirror_process_nokit cascode_mirror [dict merge $mirror {process nokit}] process
+expect_rejected mirror_no_dummies cascode_mirror [dict replace $mirror dummies 0] dummies "both ends"
+expect_rejected mirror_no_dummies_plain cascode_mirror [dict replace $mirror dummies 0 form plain ratio 4 ring nwell] dummies "both ends"
+expect_rejected mirror_dummies_negative cascode_mirror [dict replace $mirror dummies -1] dummies
+expect_rejected mirror_dummies_fraction cascode_mirror [dict replace $mirror dummies 1.5] dummies
 expect_rejected slices_no_weights switch_slices [dict replace $slices weights {}] weights
 expect_rejected slices_weight_zero switch_slices [dict replace $slices weights {1 0}] weights
 expect_rejected slices_weight_garbled switch_slices [dict replace $slices weights "\{1"] weights
@@ -143,6 +147,11 @@ expect_rejected string_l_half_grain res_string [dict replace $string l 2.005] l
 expect_rejected string_fingers_zero res_string [dict replace $string fingers 0] fingers
 expect_rejected string_multiplier_two res_string [dict replace $string multiplier 2] multiplier
 expect_rejected string_dummies_fraction res_string [dict replace $string dummies 0.5] dummies
+expect_rejected string_dummies_one_half res_string [dict replace $string dummies 1.5] dummies
+expect_rejected string_dummies_negative res_string [dict replace $string dummies -1] dummies
+expect_rejected string_no_dummies res_string [dict replace $string dummies 0] dummies "both ends"
+expect_rejected string_no_dummies_parallel res_string [dict replace $string dummies 0 connect parallel] dummies "both ends"
+expect_rejected string_one_bare res_string [dict replace $string fingers 1 dummies 0 ring none] dummies "both ends"
 expect_rejected string_ring_nwell res_string [dict replace $string ring nwell] ring
 expect_rejected string_unknown_connect res_string [dict replace $string connect ladder] connect
 expect_rejected string_missing_connect res_string [dict remove $string connect] connect
@@ -162,13 +171,15 @@ expect_drawn pair_smallest cc_pair $pair
 expect_drawn pair_ring cc_pair [dict replace $pair ring ptap multiplier 2]
 expect_drawn mirror_wide cascode_mirror $mirror
 expect_drawn mirror_plain_ring cascode_mirror [dict replace $mirror form plain ratio 1 ring nwell]
+expect_drawn mirror_one_dummy_plain cascode_mirror [dict replace $mirror form plain ratio 4 ring nwell]
 expect_drawn slices_smallest switch_slices $slices
 expect_drawn slices_one_ring switch_slices [dict replace $slices weights 1 ring ptap switch_fingers 4]
 expect_drawn mim_min mim_array [dict replace $mim w 2 l 2 fingers 1]
 expect_drawn mim_max mim_array [dict replace $mim w 30 l 30 fingers 1]
 expect_drawn mim_dummies_ring mim_array [dict replace $mim w 2 l 2 fingers 1 dummies 1 ring ptap]
 expect_drawn string_l_min res_string [dict replace $string l 0.51]
-expect_drawn string_one_bare res_string [dict replace $string fingers 1 dummies 0 ring none]
+expect_drawn string_one_dummy_bare res_string [dict replace $string fingers 1 dummies 1 ring none]
+expect_drawn string_one_dummy_parallel res_string [dict replace $string dummies 1 connect parallel]
 expect_drawn string_even_no_ring res_string [dict replace $string fingers 4 ring none]
 expect_drawn string_parallel res_string [dict replace $string connect parallel dummies 2 l 2.01]
 
@@ -241,11 +252,11 @@ expect_bound bound_pair_dummies cc_pair $long_pair dummies 5 6
 expect_rejected bound_pair_multiplier_over_fingers cc_pair [dict replace $long_pair fingers 4 multiplier 6] multiplier $side
 expect_rejected bound_pair_fingers_over_multiplier cc_pair [dict replace $long_pair fingers 14 multiplier 2] fingers $side
 
-set long_mirror [dict merge $long {ratio 1 form wide}]
+set long_mirror [dict merge $long {dummies 1 ratio 1 form wide}]
 expect_bound bound_mirror_w cascode_mirror $long_mirror w 496.335 496.34
-expect_bound bound_mirror_fingers cascode_mirror $long_mirror fingers 24 25
-expect_bound bound_mirror_multiplier cascode_mirror $long_mirror multiplier 24 25
-expect_bound bound_mirror_ratio cascode_mirror [dict replace $long_mirror form plain] ratio 48 49
+expect_bound bound_mirror_fingers cascode_mirror $long_mirror fingers 22 23
+expect_bound bound_mirror_multiplier cascode_mirror $long_mirror multiplier 22 23
+expect_bound bound_mirror_ratio cascode_mirror [dict replace $long_mirror form plain] ratio 44 45
 expect_bound bound_mirror_dummies cascode_mirror $long_mirror dummies 11 12
 expect_rejected bound_mirror_ratio_over_fingers cascode_mirror [dict replace $long_mirror fingers 2 ratio 24] ratio $side
 expect_rejected bound_mirror_fingers_over_ratio cascode_mirror [dict replace $long_mirror fingers 17 ratio 2] fingers $side
@@ -264,8 +275,8 @@ expect_bound bound_mim_fingers mim_array $wide_mim fingers 32 33
 expect_bound bound_mim_multiplier mim_array $wide_mim multiplier 31 32
 expect_bound bound_mim_fingers_ring mim_array [dict replace $wide_mim dummies 1 ring ptap] fingers 29 30
 
-set long_string {device res_high_po_0p35 w 0.35 l 2 fingers 1 multiplier 1 dummies 0 ring none connect series}
-expect_bound bound_string_fingers res_string $long_string fingers 1202 1203
+set long_string {device res_high_po_0p35 w 0.35 l 2 fingers 1 multiplier 1 dummies 1 ring none connect series}
+expect_bound bound_string_fingers res_string $long_string fingers 1200 1201
 expect_bound bound_string_dummies res_string $long_string dummies 600 601
 expect_rejected bound_string_fingers_over_dummies res_string [dict replace $long_string fingers 603 dummies 300] fingers $side
 expect_bound bound_string_l res_string $long_string l 995.84 995.85
