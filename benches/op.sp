@@ -11,9 +11,10 @@ Vbench vbench 0 {vdd}
 * BIAS GENERATOR
 * The receiver's bias generator as a pfet mirror fed from an ideal 20 uA, so its
 * output stops when the block opens the ibias path. Vibias senses the current into ibias.
+* mult gives the mismatch of four fingers, which the kit does not take from m.
 Iref ref 0 20u
-Xref ref ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 m=4
-Xmirror ibias_out ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 m=4
+Xref ref ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4
+Xmirror ibias_out ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4
 Vibias ibias_out ibias 0
 
 * ENABLES, HG
@@ -44,10 +45,12 @@ let pb_hg = v(xdut.pb)
 let pg0_hg = v(xdut.pg0)
 let pg1_hg = v(xdut.pg1)
 let pg2_hg = v(xdut.pg2)
+let pg3_hg = v(xdut.pg3)
 set pb_hg = $&pb_hg
 set pg0_hg = $&pg0_hg
 set pg1_hg = $&pg1_hg
 set pg2_hg = $&pg2_hg
+set pg3_hg = $&pg3_hg
 
 * LG1: slices 0 and 1, RF_LG1 switched in
 alter vslice2 dc = 0
@@ -69,7 +72,8 @@ let pb_shift = 1e3 * abs(v(xdut.pb) - $pb_hg)
 let pg0_shift = 1e3 * abs(v(xdut.pg0) - $pg0_hg)
 let pg1_shift = 1e3 * abs(v(xdut.pg1) - $pg1_hg)
 let pg2_shift = 1e3 * abs(v(xdut.pg2) - $pg2_hg)
-compose pg_shifts values $&pg0_shift $&pg1_shift $&pg2_shift
+let pg3_shift = 1e3 * abs(v(xdut.pg3) - $pg3_hg)
+compose pg_shifts values $&pg0_shift $&pg1_shift $&pg2_shift $&pg3_shift
 let pg_shift = vecmax(pg_shifts)
 echo "r1_pb_shift_mv = $&pb_shift"
 echo "r1_pg_shift_mv = $&pg_shift"

@@ -9,8 +9,8 @@ Vbench vbench 0 {vdd}
 * BIAS GENERATOR
 * connected as in operation, so the current it can still push into ibias is counted
 Iref ref 0 20u
-Xref ref ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 m=4
-Xmirror ibias_out ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 m=4
+Xref ref ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4
+Xmirror ibias_out ref vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=2 mult=4 m=4
 Vibias ibias_out ibias 0
 
 * ENABLES

@@ -5,16 +5,45 @@ The LNA is an inductorless resistive-shunt-feedback amplifier for 0.8 to
 1.0 GHz with a current-reuse input and an nfet cascode. Mn and Mp share the
 RF gate g, so the stage transconductance is gmn + gmp for one current, and
 RF from rf_out to g sets both the gain and the input match. The core is three
-slices of weights 1, 1 and 2. Each slice is a header Sh (a long pfet current
-source, bypassed to vss by Cb at its drain), Mp with its gate AC-coupled to g
-by Cp and biased from pb through RB, Mc on Mn's drain, and Mn. Cin (15 pF)
-blocks DC at rf_in. rf_out drives the 100 fF load with no buffer.
+slices of weights 1, 1 and 2, drawn as four unit slices of weight 1: slice 2
+is two units that share only their enables. Each unit has its own header Sh
+(a long pfet current source, bypassed to vss by Cb at its drain sp), Mp with
+its gate pg AC-coupled to g by Cp and biased from pb through RB, Mc on Mn's
+drain x, Mn, and the switches that turn it off. Cp has its top plate on g and
+its bottom plate on pg, so that the plate under it loads pg and not the input.
+Cin (20 pF) blocks DC at rf_in. rf_out drives the 100 fF load with no buffer.
 
 The sizes come from blocks/lna/lna.sizing, which the sizing study
 (doc/lna_sizing.rst) chose. blocks/lna/schematic.tcl writes the netlist
 views/spice/lna.spice, the symbol views/sym/lna.sym and the viewing schematic
 blocks/lna/lna.sch from it (``make lna``). Every element inside the cell is a
 kit device. The layout is not built yet.
+
+Junctions
+---------
+
+Every MOS line carries the drain and source junctions that the layout will
+draw, because the kit model takes ad, as, pd and ps as zero when they are
+left out. The schematic assumes each device is drawn as mos_array rows of at
+most 8 fingers, each row starting on a source column, with every column
+0.28 um wide and counted as Magic counts it (the whole rectangle, gate edges
+included). A row of 8 fingers of 2 um then has 4 drain columns and 5 source
+columns of 0.56 um2 and 4.56 um each. ``rfc::mos_junctions`` in lib/mos.tcl
+gives the per-finger averages, which the line writes with m equal to the
+finger count, so each net gets the device's total. The values are unitless
+because the kit sets scale to 1u, and a p or u suffix would be scaled again
+and vanish (design review R29).
+
+Each MOS line also carries mult equal to its finger count. The kit divides
+its mismatch by the square root of w l mult, and m alone would give a
+device of 96 fingers the spread of a single finger. With mult the mismatch
+runs see the averaging that the drawn fingers will have.
+
+tests/sh/lna_junctions.sh holds the values of lna_unit_nfet and
+lna_unit_pfet against ``signoff extract`` of the same arrays, summed per net
+(within 1 %), and simulates one 2/0.15 finger at tt: its drain capacitance is
+0.772 fF without junctions, 1.396 fF with them, and 0.772 fF again when they
+are written with suffixes.
 
 Bias
 ----
@@ -37,10 +66,13 @@ LG1    0, 1        RF_HG parallel RF_LG1    slice_en 011, lg 10
 LG2    0           RF_HG parallel RF_LG2    slice_en 001, lg 01
 =====  ==========  =======================  ==================
 
-A slice is switched off by pulling its header gate to vdd and its cascode
-gate to vss. Mp's gate stays on pb through RB in every mode (design review
-R1). lg[1] switches RF_LG1 in and lg[0] RF_LG2, each through a transmission
-gate.
+A slice is switched off by pulling its header gates to vdd and its cascode
+gates to vss. Mp's gate stays on pb through RB in every mode (design review
+R1). lg[1] switches RF_LG1 in and lg[0] RF_LG2, each through one nfet of
+24 fingers from rf_out to the bank. The switch passes about 0.85 V, where a
+pfet beside it adds little, and in HG its off capacitance loads rf_out and,
+through the bank, g, so it is kept small at the cost of the LG steps at the
+cold corners (see Schematic figures).
 
 Ports
 -----
@@ -63,7 +95,9 @@ Benches
 
 The benches feed ibias from a pfet mirror of an ideal 20 uA on a supply of
 its own, so its output stops when the block opens the path, and count the
-current into vdd plus the current into ibias.
+current into vdd plus the current into ibias. The mirror's devices are four
+fingers of 2/2 and carry mult=4 with m=4, so a mismatch run draws their
+spread for four fingers and not for one.
 
 ==========  ===========================================================
 Bench       Figures
@@ -82,57 +116,172 @@ with the LG currents in both orders for the ratios, a matched 50 ohm shunt
 for NF at 27 and 85 C, a 100 ohm divider for the gain and S11, and two loads
 whose worst S11 lies at either end of the band.
 
+Wiring allowance
+----------------
+
+The layout's wiring is held in the schematic before it is drawn, as lumped
+elements in a wrapper cell. ``tclsh blocks/lna/schematic.tcl --allowance
+FILE`` writes the core as lna_core, with the Mn gates, the Mn sources and the
+Cb top plates on nets of their own, and a cell lna of the same ports that
+adds:
+
+===============================  ==========================================
+Net                              Allowance
+===============================  ==========================================
+g                                100 fF to vss, 1 ohm of feed to the Mn gates
+rf_in                            2 fF per Cin unit (160 fF for 80 units)
+rf_out                           60 fF to vss
+g to rf_out                      2 fF
+each x                           20 fF to vss
+each sp                          0.3 ohm to Cb
+each Mn source                   0.3 ohm to vss
+===============================  ==========================================
+
+To these come the couplings inside the MOS arrays, which the schematic does
+not carry either. blocks/lna/couplings.sh extracts one 8-finger row of each
+array kind with ``signoff extract`` (lna_unit_nfet for Mn, Mc and the LG
+switches, lna_unit_pfet for Mp, and a scratch row of 2/1 pfet fingers for Sh)
+and writes every coupling per row to blocks/lna/array_couplings.txt. The
+wrapper scales them by each device's rows and puts them between the nets
+that the device's terminals are on. The largest are Mc's and Mp's drain to
+source strips on rf_out (2.74 fF per row), and the gate bars of Mn on g
+(3.5 fF per row to vss and the Mn source, 1.36 fF to x).
+
+``make allowance`` (blocks/lna/allowance.tcl) runs the ac, noise and op
+benches on the wrapper through ``signoff sim blocks/lna/allowance.toml`` at
+the eleven corners and at the crossings, and the op bench over 30 mismatch
+samples at tt, and writes build/lna/allowance.txt with the worst corner of
+each row against the margins of the schematic:
+
+=====================  ==================  ==================
+Row                    Eleven corners      Crossings
+=====================  ==================  ==================
+S11                    at most -11 dB      at most -10.3 dB
+NF                     at most 4.2 dB      at most 4.4 dB
+gain                   at least 16 dB      at least 15 dB
+HG current             at most 3.7 mA      (not a margin)
+HG current, 30 samples within 5 % of mean
+=====================  ==================  ==================
+
+The crossings are ff at 85 C and 1.62 V, ff at -40 and 85 C with R and C
+high, and ss at -40 and 85 C with R and C low, each a [[corner]] of
+blocks/lna/allowance.toml with signoff's res and cap keys; ss at -40 C with R
+and C nominal is the ss_cold corner itself. tests/sh/lna_allowance.sh holds
+the margin logic, and runs a stand-in cell (a 50 ohm shunt with 2 pF at
+rf_in) through the same path, whose S11 of -10.47 dB it also computes by
+hand.
+
 Schematic figures
 -----------------
 
-From spec/table.md and spec/values.csv of ``signoff run signoff/lna.toml`` on
-2026-12-22, on the schematic (no layout yet):
+With the allowance, from the allowance run of 2026-12-23 (``make allowance``
+on the committed sizing):
 
-=======  =========  ========  =======  ========  ========  =========  =========
-Corner   Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  Ipd (uA)  LG1 step   LG2 step
-=======  =========  ========  =======  ========  ========  =========  =========
-tt       18.41      -14.84    3.45     3.30      0.003     7.04       12.52
-tt_cold  18.36      -15.83    2.72     3.26      0.000     6.70       11.80
-tt_hot   18.42      -13.73    4.07     3.33      0.057     7.29       13.08
-ss_cold  18.79      -19.66    2.75     3.24      0.000     6.59       11.66
-ss_hot   18.77      -16.28    4.13     3.32      0.008     7.53       13.46
-ff_cold  17.82      -12.93    2.71     3.27      0.001     6.44       11.40
-ff_hot   17.87      -11.34    4.06     3.34      0.400     6.97       12.63
-sf_cold  18.21      -15.63    2.69     3.25      0.000     6.77       11.85
-sf_hot   18.30      -13.79    4.04     3.33      0.017     7.22       12.93
-fs_cold  18.57      -16.08    2.75     3.24      0.000     6.14       11.04
-fs_hot   18.54      -13.63    4.09     3.33      0.170     7.30       13.13
-=======  =========  ========  =======  ========  ========  =========  =========
+=================  =========  ========  =======  ========  ========  ========
+Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
+=================  =========  ========  =======  ========  ========  ========
+tt                 18.94      -15.14    3.36     3.556     7.28      13.03
+tt_cold            18.81      -15.95    2.61     3.511     6.71      11.90
+tt_hot             18.99      -13.90    4.00     3.590     7.58      13.70
+ss_cold            19.19      -20.02    2.66     3.479     5.82      10.63
+ss_hot             19.26      -15.60    4.08     3.569     7.59      13.73
+ff_cold            18.31      -12.94    2.62     3.530     6.79      12.04
+ff_hot             18.52      -11.81    4.00     3.604     7.42      13.50
+sf_cold            18.29      -14.86    2.55     3.495     6.99      12.41
+sf_hot             18.70      -13.74    3.96     3.581     7.62      13.80
+fs_cold            19.21      -17.09    2.64     3.494     5.21      9.74
+fs_hot             19.18      -13.93    4.03     3.594     7.27      13.21
+=================  =========  ========  =======  ========  ========  ========
 
-The LG current ratios are 0.523 and 0.285 at every corner, and the HG supply
-current over 30 mismatch samples at tt runs from 3.01 to 3.72 mA. Every
-binding row measured so far holds on the schematic. The tight ones are NF
-(4.13 dB at ss 85 C against 4.5), S11 (-11.34 dB at ff 85 C against -10) and
-the LG1 step (6.14 dB at fs -40 C against 6).
+Every margin of the eleven corners is met: S11 -11.81 dB at ff_hot, NF
+4.08 dB at ss_hot, gain 18.29 dB at sf_cold and 3.604 mA at ff_hot. Over the
+30 mismatch samples at tt the HG current runs from 3.422 to 3.694 mA about a
+mean of 3.559 mA, 3.85 % at most from it.
 
-Against the sizing's nodal model (the sizing report of the same day), the
-schematic has 1.2 to 2.0 dB less gain, an NF 0.14 to 0.27 dB higher, and an
-S11 from 3.0 dB better (ss -40 C) to 16.3 dB worse (ff -40 C). The model
-leaves out the LG switches, whose transmission gates (64 nfet and 16 pfet
-fingers each) load rf_out and the segment banks in HG, and the logic and
-bias parasitics, so its margins are larger than the circuit's.
+Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
+(the rows signoff holds the schematic to):
+
+=================  =========  ========  =======  ========  ========  ========
+Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
+=================  =========  ========  =======  ========  ========  ========
+tt                 19.77      -23.74    3.09     3.556     7.70      13.12
+tt_cold            19.59      -26.38    2.39     3.511     7.12      12.01
+tt_hot             19.86      -20.62    3.68     3.590     8.00      13.78
+ss_cold            19.97      -24.52    2.44     3.479     6.14      10.59
+ss_hot             20.15      -22.68    3.76     3.569     8.01      13.78
+ff_cold            19.10      -18.23    2.40     3.530     7.20      12.20
+ff_hot             19.38      -16.39    3.68     3.604     7.83      13.59
+sf_cold            19.00      -20.77    2.35     3.495     7.38      12.55
+sf_hot             19.59      -20.27    3.66     3.581     8.07      13.95
+fs_cold            19.95      -29.87    2.41     3.494     5.46      9.57
+fs_hot             20.03      -20.20    3.70     3.594     7.64      13.18
+=================  =========  ========  =======  ========  ========  ========
+
+The power-down current is at most 0.40 uA (ff_hot). The LG current ratios
+are 0.522 and 0.284 at every corner. The LG steps miss their stretch rows at
+fs_cold (5.46 and 9.57 dB against 6 and 10 dB), and LG1 is also short at
+ss_cold with the allowance, because the LG switch is a single nfet of 24
+fingers whose on-resistance (67 ohm at tt, 18 and 23 % of the banks) rises at
+the cold slow-nfet corners. A larger switch buys the steps back with HG S11
+at the crossings, which is binding: 32 fingers raised the LG1 step at
+fs_cold to 5.59 dB and took S11 at ff_hot_rc_high from -10.49 to -10.34 dB.
+
+Crossings
+---------
+
+The crossings with the allowance, before and after the re-centring. "Landed"
+is the sizing of 2026-12-22 drawn by the same generator (junctions, four
+units, Cp top on g) and run through the same allowance flow on 2026-12-23;
+"re-centred" is the committed sizing from the allowance run above.
+
+=================  =======================  =======================
+Crossing           Landed                   Re-centred
+                   S11 / NF / gain (dB)     S11 / NF / gain (dB)
+=================  =======================  =======================
+ss_cold            -12.05 / 3.15 / 16.93    -20.02 / 2.66 / 19.19
+ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -11.24 / 4.06 / 18.27
+ff_cold_rc_high    -8.86 / 2.87 / 16.68     -11.74 / 2.47 / 19.08
+ff_hot_rc_high     -7.78 / 4.32 / 16.40     -10.49 / 3.81 / 19.15
+ss_cold_rc_low     -13.43 / 3.40 / 16.19    -22.59 / 2.85 / 18.14
+ss_hot_rc_low      -11.05 / 5.00 / 15.88    -19.07 / 4.33 / 18.32
+=================  =======================  =======================
+
+The landed point failed S11 at four crossings and NF at two, and at the
+eleven corners it failed S11 (-8.36 dB at ff_hot), NF (4.68 dB at ss_hot)
+and gain (15.93 dB at ff_hot) against the margins. The re-centred point
+meets every crossing margin, with S11 at ff_hot_rc_high (-10.49 against
+-10.3 dB) and NF at ss_hot_rc_low (4.33 against 4.4 dB) the closest. High
+R and C against ff raise RF and cost S11, and low R and C against ss lower
+RF and cost NF, so the two pull against each other across the resistor
+spread. The HG current at the crossings is 3.43 to 3.61 mA.
 
 Faults
 ------
 
 The faults of the specification are patches of blocks/lna/lna.sizing in
 tests/faults/, and each build writes the netlist again from the patched file.
+Figures are from ``signoff run signoff/lna.toml`` of 2026-12-23 and, where a
+row holds under the fault, from ``signoff sim`` of the patched sizing at the
+eleven corners on the same day.
 
 ====================  ============  ========================================
 Entry                 Row           Result on the schematic
 ====================  ============  ========================================
-rf_halved             spec:gain     caught: 13.85 dB at ff -40 C, below
-                                    14 dB at three corners
-input_fingers_        spec:nf       caught: 4.515 dB at ss 85 C, one corner
-halved_nf
-input_fingers_        spec:s11      not caught: S11 improves, to -13.0 dB
-halved_s11                          at worst (ff 85 C); listed as pending
+rf_halved             spec:gain     not caught: 14.51 dB at worst (sf_cold);
+                                    listed as pending
+rf_halved_nf          spec:nf       caught: 4.67 dB at ss_hot, five corners
+                                    above 4.5 dB
+input_fingers_        spec:nf       not caught: 4.33 dB at worst (ss_hot),
+halved_nf                           from 3.76 dB; listed as pending
+input_fingers_        spec:s11      not caught: -16.57 dB at worst (fs_hot)
+halved_s11                          against -16.39 dB; listed as pending
 ====================  ============  ========================================
+
+The re-centred point has more current and less capacitance on g and rf_out
+than the landed one, so both faults leave the gain and NF rows met on the
+schematic, where the landed point failed gain (13.85 dB) and NF (4.515 dB)
+under them. The entries stay, and the extracted design decides. With RF
+halved the noise row catches the same patch, so it has a second entry.
 
 The input fingers fault halves Mn and Mp and the replica ratio with them, so
 that the replica copies stay whole devices. The header still sets the slice

@@ -16,6 +16,35 @@ proc rfc::mos_sd {} {
     return [expr {[r licon.1] + 2 * [r licon.11]}]
 }
 
+# Junctions of a device of FINGERS fingers of width W drawn in rows of at most ROW
+# fingers, as Magic extracts them: every source/drain column is mos_sd wide and counts
+# its whole rectangle (gate edges included) in area and perimeter, and each row starts
+# on a source column, so an even row also ends on one. Returns {ad as pd ps} per finger, averaged over the
+# fingers, so that a line with m=FINGERS carries the device's totals per net.
+proc rfc::mos_junctions {w fingers {row 8}} {
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "mos_junctions: fingers '$fingers' is not a positive whole number"
+    }
+    if {![string is integer -strict $row] || $row < 1} {
+        error "mos_junctions: row '$row' is not a positive whole number"
+    }
+    if {![string is double -strict $w] || $w <= 0} {
+        error "mos_junctions: w '$w' is not a width above zero"
+    }
+    set sd [mos_sd]
+    set sources 0
+    set drains 0
+    for {set left $fingers} {$left > 0} {incr left -$row} {
+        set here [expr {min($left, $row)}]
+        incr sources [expr {$here / 2 + 1}]
+        incr drains [expr {($here + 1) / 2}]
+    }
+    set area [expr {$w * $sd}]
+    set perimeter [expr {2.0 * ($w + $sd)}]
+    return [list [expr {$drains * $area / $fingers}] [expr {$sources * $area / $fingers}] \
+        [expr {$drains * $perimeter / $fingers}] [expr {$sources * $perimeter / $fingers}]]
+}
+
 # Tap columns of a row without a ring, on met1 tracks beyond its diffusion from X0 to X1
 # (internal units). The extent estimate of lib/params.tcl steps islands by them.
 proc rfc::mos_tap_columns {x0 x1} {

@@ -10,8 +10,10 @@ namespace eval rfc::lna_schematic {
     variable slice_keys {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf}
     variable whole_keys {
         rf_hg_segments rf_lg1_segments rf_lg2_segments replica_ratio
-        mirror_fingers pb_fingers cas_fingers cas_source_fingers
+        mirror_fingers pb_fingers cas_fingers cas_source_fingers lg_nfet_fingers
     }
+    # whole counts that may be zero
+    variable count_keys {lg_pfet_fingers}
     variable number_keys {
         current_ma w l lp sh_l rf_length_um rb_length_um cin_pf ibias_ua mirror_l
         pb_ua pb_resistor_um cas_resistor_um
@@ -22,18 +24,21 @@ namespace eval rfc::lna_schematic {
     variable mim_unit_pf 0.248645
     variable vcas_decoupling_pf 1.0
 
-    # Switch and logic devices, fingers of w x l um. The low-gain switches pass about
-    # 0.8 V, where the pfet is nearly off, so the nfet carries the on-resistance.
+    # Switch and logic devices, fingers of w x l um
     variable logic {nfet {1 0.15 1} pfet {2 0.15 1}}
     variable slice_switch {nfet {2 0.15 1} pfet {2 0.15 1}}
-    variable bank_switch {nfet {2 0.15 64} pfet {2 0.15 16}}
+
+    # most fingers in one drawn row, which sets the junctions of every MOS line
+    variable row_fingers 8
 
     # low-gain banks and the lg bit that switches each in
     variable banks {lg1 {rf_lg1_segments lg[1]} lg2 {rf_lg2_segments lg[0]}}
 }
 
 namespace eval rfc {}
-source [file join $rfc::lna_schematic::root lib views.tcl]
+foreach part {views rules mos} {
+    source [file join $rfc::lna_schematic::root lib $part.tcl]
+}
 source [file join $rfc::lna_schematic::here bias.tcl]
 
 # SIZING FILE
@@ -75,7 +80,8 @@ proc rfc::lna_schematic::read_sizing {path} {
         dict set sizing $key $value
     }
 
-    set known [concat slices $slice_keys $whole_keys $number_keys]
+    variable count_keys
+    set known [concat slices $slice_keys $whole_keys $count_keys $number_keys]
     foreach key [dict keys $sizing] {
         if {$key ni $known} {
             error "schematic: $path has an unknown key $key"
@@ -98,6 +104,11 @@ proc rfc::lna_schematic::read_sizing {path} {
     foreach key $whole_keys {
         if {![whole [dict get $sizing $key]]} {
             error "schematic: $key is '[dict get $sizing $key]', not a positive whole number"
+        }
+    }
+    foreach key $count_keys {
+        if {![regexp {^(0|[1-9][0-9]*)$} [dict get $sizing $key]]} {
+            error "schematic: $key is '[dict get $sizing $key]', not a whole number"
         }
     }
     foreach key $number_keys {
@@ -156,11 +167,20 @@ proc rfc::lna_schematic::mim_units {pf} {
 }
 
 # DEVICES
+# Junctions as the layout draws the device in rows of row_fingers, averaged per finger
+# and written unitless, because the kit's scale of 1u would shrink a suffixed value again.
+# The kit scales its mismatch by mult, not by m, so both are written; with m alone every
+# finger would share one draw of a single finger's spread.
 proc rfc::lna_schematic::mos {name type d g s w l fingers} {
+    variable row_fingers
     set body [expr {$type eq "pfet" ? "vdd" : "vss"}]
+    lassign [rfc::mos_junctions $w $fingers $row_fingers] ad as pd ps
     set line "$name $d $g $s $body sky130_fd_pr__${type}_01v8 w=$w l=$l"
+    foreach {key value} [list ad $ad as $as pd $pd ps $ps] {
+        append line " $key=[format %.6g $value]"
+    }
     if {$fingers > 1} {
-        append line " m=$fingers"
+        append line " mult=$fingers m=$fingers"
     }
     return "$line\n"
 }
@@ -209,18 +229,55 @@ proc rfc::lna_schematic::pass_gate {name a b on off table} {
     return "[sized ${name}_n nfet $a $on $b $table][sized ${name}_p pfet $a $off $b $table]"
 }
 
+# UNITS
+# unit -> slice: slice k of weight n is n unit slices that share only its enables
+proc rfc::lna_schematic::units {weights} {
+    set out {}
+    foreach weight $weights k {0 1 2} {
+        for {set copy 0} {$copy < $weight} {incr copy} {
+            lappend out $k
+        }
+    }
+    return $out
+}
+
+# per-unit value of a per-slice key
+proc rfc::lna_schematic::unit_value {sizing key} {
+    set weight [lindex [dict get $sizing slices] 0]
+    set value [expr {[lindex [dict get $sizing $key] 0] / double($weight)}]
+    return [expr {[string match *_fingers $key] ? int(round($value)) : $value}]
+}
+
 # NETLIST
-proc rfc::lna_schematic::netlist {sizing} {
+# In the core of the allowance variant the Mn gates, the Mn sources and the Cb top plates
+# get nets of their own, so that the wrapper can put the feed resistances in series.
+proc rfc::lna_schematic::netlist {sizing {variant plain}} {
     variable ports
     variable banks
     variable slice_switch
-    variable bank_switch
     variable vcas_decoupling_pf
     set bias [rfc::lna_bias_check [bias_sizing $sizing]]
+    set unit_slices [units [dict get $sizing slices]]
+    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf} {
+        set unit($key) [unit_value $sizing $key]
+    }
+    set bank_switch [dict create nfet [list 2 0.15 [dict get $sizing lg_nfet_fingers]] \
+        pfet [list 2 0.15 [dict get $sizing lg_pfet_fingers]]]
     dict with sizing {}
 
-    append text "* Generated by blocks/lna/schematic.tcl (make lna) from blocks/lna/lna.sizing; do not edit.\n"
-    append text ".subckt lna [join $ports]\n"
+    if {$variant eq "core"} {
+        set cell lna_core
+        set cell_ports [concat $ports [core_ports [llength $unit_slices]]]
+        set mn_gate gn
+    } else {
+        set cell lna
+        set cell_ports $ports
+        set mn_gate g
+    }
+    if {$variant ne "core"} {
+        append text "* Generated by blocks/lna/schematic.tcl (make lna) from blocks/lna/lna.sizing; do not edit.\n"
+    }
+    append text ".subckt $cell [join $cell_ports]\n"
 
     append text "* INPUT AND FEEDBACK\n"
     append text [mim xcin g rf_in $cin_pf]
@@ -231,23 +288,30 @@ proc rfc::lna_schematic::netlist {sizing} {
         lassign $entry key bit
         append text "* $bit switches RF_[string toupper $bank] in\n"
         append text [segments xrf_$bank ${bank}_bank g $rf_length_um [dict get $sizing $key]]
-        append text [pass_gate x${bank}_pass rf_out ${bank}_bank ${bank}_on ${bank}_off $bank_switch]
+        append text [sized x${bank}_pass_n nfet rf_out ${bank}_on ${bank}_bank $bank_switch]
+        if {$lg_pfet_fingers > 0} {
+            append text [sized x${bank}_pass_p pfet rf_out ${bank}_off ${bank}_bank $bank_switch]
+        }
     }
 
-    foreach k {0 1 2} weight $slices {
-        append text "\n* SLICE $k, WEIGHT $weight\n"
-        append text [mos xsh$k pfet sp$k hb$k vdd $w $sh_l [lindex $sh_fingers $k]]
-        append text [mim xcb$k sp$k vss [lindex $cb_pf $k]]
-        append text [mos xmp$k pfet rf_out pg$k sp$k $w $lp [lindex $mp_fingers $k]]
-        append text [mim xcp$k pg$k g [lindex $cp_pf $k]]
-        append text "xrb$k pb pg$k vss sky130_fd_pr__res_high_po_0p35 l=$rb_length_um\n"
-        append text [mos xmc$k nfet rf_out gc$k x$k $w $l [lindex $mc_fingers $k]]
-        append text [mos xmn$k nfet x$k g vss $w $l [lindex $mn_fingers $k]]
+    set u -1
+    foreach slice $unit_slices {
+        incr u
+        append text "\n* UNIT $u OF SLICE $slice\n"
+        set mn_source [expr {$variant eq "core" ? "sn$u" : "vss"}]
+        set cb_top [expr {$variant eq "core" ? "cb$u" : "sp$u"}]
+        append text [mos xsh$u pfet sp$u hb$u vdd $w $sh_l $unit(sh_fingers)]
+        append text [mim xcb$u $cb_top vss $unit(cb_pf)]
+        append text [mos xmp$u pfet rf_out pg$u sp$u $w $lp $unit(mp_fingers)]
+        append text [mim xcp$u g pg$u $unit(cp_pf)]
+        append text "xrb$u pb pg$u vss sky130_fd_pr__res_high_po_0p35 l=$rb_length_um\n"
+        append text [mos xmc$u nfet rf_out gc$u x$u $w $l $unit(mc_fingers)]
+        append text [mos xmn$u nfet x$u $mn_gate $mn_source $w $l $unit(mn_fingers)]
         append text "* header gate on hb or at vdd, cascode gate on vcas or at vss\n"
-        append text [pass_gate xhb_pass$k hb hb$k slice_on$k slice_off$k $slice_switch]
-        append text [sized xhb_pull$k pfet hb$k slice_on$k vdd $slice_switch]
-        append text [pass_gate xgc_pass$k vcas gc$k slice_on$k slice_off$k $slice_switch]
-        append text [sized xgc_pull$k nfet gc$k slice_off$k vss $slice_switch]
+        append text [pass_gate xhb_pass$u hb hb$u slice_on$slice slice_off$slice $slice_switch]
+        append text [sized xhb_pull$u pfet hb$u slice_on$slice vdd $slice_switch]
+        append text [pass_gate xgc_pass$u vcas gc$u slice_on$slice slice_off$slice $slice_switch]
+        append text [sized xgc_pull$u nfet gc$u slice_off$slice vss $slice_switch]
     }
 
     dict with bias {}
@@ -291,6 +355,138 @@ proc rfc::lna_schematic::netlist {sizing} {
     }
     append text ".ends\n"
     return $text
+}
+
+# ALLOWANCE
+# The core's inner nets that the wrapper reaches, after the ports of the cell
+proc rfc::lna_schematic::core_ports {count} {
+    set out {g gn pb lg1_bank lg2_bank lg1_on lg2_on}
+    foreach kind {x sp cb sn pg hb gc} {
+        for {set u 0} {$u < $count} {incr u} {
+            lappend out $kind$u
+        }
+    }
+    return $out
+}
+
+# role cell -> list of {a b fF rowfingers} from the extracted array couplings
+proc rfc::lna_schematic::read_couplings {path} {
+    if {![file readable $path]} {
+        error "schematic: no array couplings $path (blocks/lna/couplings.sh)"
+    }
+    set couplings [dict create]
+    set line_number 0
+    foreach line [split [rfc::read_file $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        if {[llength $line] != 5} {
+            error "schematic: $path line $line_number is not 'cell a b fF fingers': $line"
+        }
+        lassign $line cell a b ff fingers
+        if {$a ni {d g s b sub} || $b ni {d g s b sub} || ![positive $ff] || ![whole $fingers]} {
+            error "schematic: $path line $line_number is garbled: $line"
+        }
+        dict lappend couplings $cell [list $a $b $ff $fingers]
+    }
+    foreach cell {nfet_l0p15 pfet_l0p15 pfet_l0p5} {
+        if {![dict exists $couplings $cell]} {
+            error "schematic: $path has no coupling of $cell"
+        }
+    }
+    return $couplings
+}
+
+# Wiring allowance of the layout plan, per net, in the wrapper cell. Every entry is
+# {name a b value}: a value in F is a capacitor, in ohm a resistor.
+namespace eval rfc::lna_schematic {
+    variable wiring {
+        g_wire         {c g vss 100e-15}
+        g_feed         {r g gn 1.0}
+        rf_out_wire    {c rf_out vss 60e-15}
+        gate_to_output {c g rf_out 2e-15}
+    }
+    variable unit_wiring {
+        x_wire    {c x vss 20e-15}
+        cb_feed   {r sp cb 0.3}
+        mn_source {r sn vss 0.3}
+    }
+    # Cin's bottom plate on rf_in, per MiM unit (about 120 fF for 60 units)
+    variable cin_plate_ff_per_unit 2.0
+}
+
+# array couplings of one device, terminals mapped onto nets, scaled by rows of fingers
+proc rfc::lna_schematic::coupling_lines {name couplings cell nets fingers} {
+    # sub is the substrate under a well, vss in the block
+    dict set nets sub vss
+    set text ""
+    set n 0
+    foreach entry [dict get $couplings $cell] {
+        lassign $entry a b ff row
+        set na [dict get $nets $a]
+        set nb [dict get $nets $b]
+        if {$na eq $nb} continue
+        set value [expr {$ff * $fingers / double($row)}]
+        append text "c${name}_[incr n] $na $nb [format %.6g $value]f\n"
+    }
+    return $text
+}
+
+proc rfc::lna_schematic::allowance {sizing couplings} {
+    variable ports
+    variable banks
+    variable wiring
+    variable unit_wiring
+    variable cin_plate_ff_per_unit
+    set count [llength [units [dict get $sizing slices]]]
+    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers} {
+        set unit($key) [unit_value $sizing $key]
+    }
+    set inner [core_ports $count]
+
+    append text "* Generated by blocks/lna/schematic.tcl --allowance from blocks/lna/lna.sizing and\n"
+    append text "* blocks/lna/array_couplings.txt; do not edit.\n"
+    append text [netlist $sizing core]
+    append text "\n.subckt lna [join $ports]\n"
+    append text "xcore [join $ports] [join $inner] lna_core\n"
+
+    append text "* WIRING\n"
+    foreach {name entry} $wiring {
+        lassign $entry kind a b value
+        append text [element $kind $name $a $b $value]
+    }
+    set plate [expr {[mim_units [dict get $sizing cin_pf]] * $cin_plate_ff_per_unit * 1e-15}]
+    append text [element c cin_plate rf_in vss $plate]
+    for {set u 0} {$u < $count} {incr u} {
+        foreach {name entry} $unit_wiring {
+            lassign $entry kind a b value
+            set a [expr {$a in {vss g rf_out} ? $a : "$a$u"}]
+            set b [expr {$b in {vss g rf_out} ? $b : "$b$u"}]
+            append text [element $kind $name$u $a $b $value]
+        }
+    }
+
+    append text "\n* ARRAY COUPLINGS\n"
+    for {set u 0} {$u < $count} {incr u} {
+        append text [coupling_lines mn$u $couplings nfet_l0p15 [dict create d x$u g gn s sn$u b vss] $unit(mn_fingers)]
+        append text [coupling_lines mc$u $couplings nfet_l0p15 [dict create d rf_out g gc$u s x$u b vss] $unit(mc_fingers)]
+        append text [coupling_lines mp$u $couplings pfet_l0p15 [dict create d rf_out g pg$u s sp$u b vdd] $unit(mp_fingers)]
+        append text [coupling_lines sh$u $couplings pfet_l0p5 [dict create d sp$u g hb$u s vdd b vdd] $unit(sh_fingers)]
+    }
+    dict for {bank entry} $banks {
+        append text [coupling_lines $bank $couplings nfet_l0p15 \
+            [dict create d rf_out g ${bank}_on s ${bank}_bank b vss] [dict get $sizing lg_nfet_fingers]]
+    }
+    append text ".ends\n"
+    return $text
+}
+
+proc rfc::lna_schematic::element {kind name a b value} {
+    switch -- $kind {
+        c { return "c$name $a $b [format %.6g [expr {$value * 1e15}]]f\n" }
+        r { return "r$name $a $b [format %.6g $value]\n" }
+        default { error "schematic: unknown allowance element $kind" }
+    }
 }
 
 # SYMBOL AND SCHEMATIC
@@ -337,12 +533,16 @@ proc rfc::lna_schematic::viewing_schematic {} {
 proc rfc::lna_schematic::main {arguments} {
     variable root
     set sizing_path [file join $root blocks lna lna.sizing]
+    set couplings_path [file join $root blocks lna array_couplings.txt]
+    set allowance_path ""
     set out ""
     foreach {option value} $arguments {
         switch -- $option {
             --sizing { set sizing_path $value }
             --out { set out $value }
-            default { error "schematic: unknown option '$option' (options: --sizing FILE, --out DIR)" }
+            --allowance { set allowance_path $value }
+            --couplings { set couplings_path $value }
+            default { error "schematic: unknown option '$option' (options: --sizing FILE, --out DIR, --allowance FILE, --couplings FILE)" }
         }
     }
     if {[llength $arguments] % 2} {
@@ -355,6 +555,11 @@ proc rfc::lna_schematic::main {arguments} {
         set paths [list [file join $out spice lna.spice] [file join $out sym lna.sym] [file join $out lna lna.sch]]
     }
     set sizing [read_sizing $sizing_path]
+    if {$allowance_path ne ""} {
+        rfc::write_file $allowance_path [allowance $sizing [read_couplings $couplings_path]]
+        puts "schematic: wrote $allowance_path"
+        return
+    }
     set texts [list [netlist $sizing] [symbol] [viewing_schematic]]
     foreach path $paths text $texts {
         rfc::write_file $path $text

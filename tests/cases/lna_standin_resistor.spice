@@ -8,4 +8,5 @@ Rpb pb vss 1k
 Rpg0 pg0 vss 1k
 Rpg1 pg1 vss 1k
 Rpg2 pg2 vss 1k
+Rpg3 pg3 vss 1k
 .ends lna

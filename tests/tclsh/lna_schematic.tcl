@@ -343,11 +343,21 @@ proc device {name type} {
 }
 
 proc probes {mode} {
+    set sizing [rfc::lna_schematic::read_sizing $::sizing_path]
+    set units [llength [rfc::lna_schematic::units [dict get $sizing slices]]]
     set probes [dict create supply_ma "-1e3 * i(vsupply)" ibias_ma "1e3 * i(vsense_ibias)"]
-    dict set probes core_ma "1e3 * ([join [lmap k {0 1 2} {format "abs([device xsh$k pfet]\[id\])"}] { + }])"
+    set headers {}
+    for {set u 0} {$u < $units} {incr u} {
+        lappend headers "abs([device xsh$u pfet]\[id\])"
+    }
+    dict set probes core_ma "1e3 * ([join $headers { + }])"
     dict set probes segment_ohm "0.8 / abs(i(vsegment))"
     if {$mode in {lg1 lg2}} {
-        dict set probes switch_ohm "1 / ([device x${mode}_pass_n nfet]\[gds\] + [device x${mode}_pass_p pfet]\[gds\])"
+        set conductance "[device x${mode}_pass_n nfet]\[gds\]"
+        if {[dict get $sizing lg_pfet_fingers] > 0} {
+            append conductance " + [device x${mode}_pass_p pfet]\[gds\]"
+        }
+        dict set probes switch_ohm "1 / ($conductance)"
     }
     return $probes
 }

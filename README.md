@@ -24,6 +24,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make lna` | writes the LNA's SPICE view, xschem symbol and viewing schematic (views/spice/lna.spice, views/sym/lna.sym, blocks/lna/lna.sch) from blocks/lna/lna.sizing |
 | `make sizing` | reruns the LNA sizing (blocks/lna/sizing.tcl): blocks/lna/lna.sizing and its report in build/lna/sizing_report.txt |
 | `make lna-state` | the LNA's DC state after a long power-down (benches/lna_pd_state.ic), where the wake bench starts |
+| `make allowance` | the ac, noise and op benches on the LNA schematic with the wiring allowance (build/lna/lna_allowance.spice) at the eleven corners and the crossings, and the HG current over 30 mismatch samples at tt, held to the schematic's margins in build/lna/allowance.txt (a missed margin fails the run only with `tclsh blocks/lna/allowance.tcl --strict`) |
 | `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) in build/charact/ |
 | `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
 | `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built cell |
