@@ -2,11 +2,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 SOURCES = $(wildcard lib/*.tcl) $(wildcard catalogue/*.tcl) scripts/build.tcl
 
 CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_corners.sp charact/corners.tcl lib/rules.tcl signoff/lna.limits.toml \
-	charact/noise_params.tcl charact/input_unit.tcl charact/gate_resistance.tcl benches/noise_params.sp
+	charact/noise_params.tcl charact/input_unit.tcl charact/gate_resistance.tcl benches/noise_params.sp charact/passives.tcl
 
 LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state clean
+.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance clean
 
 all: build/.views build/.lna gds
 
@@ -45,6 +45,7 @@ build/charact/.tables: $(CHARACT)
 	rm -rf build/charact
 	tclsh charact/tables.tcl
 	bash charact/rc_corners.sh >build/charact/rc_corners.txt
+	tclsh charact/passives.tcl
 	for corner in tt ss_hot; do \
 		tclsh charact/noise_params.tcl --unit --corner $$corner >build/charact/input_unit_$$corner.txt || exit 1; \
 		grep -E "^(fmin_db|rn_ohm|zopt_re_ohm|zopt_im_ohm) =" build/charact/input_unit_$$corner.txt | sed "s/^/input unit, $$corner: /"; \
@@ -78,6 +79,10 @@ signoff: all
 # the LNA's DC state after a long power-down, where the wake bench starts
 lna-state:
 	tclsh blocks/lna/pd_state.tcl
+
+# the schematic with the wiring allowance at the corners and crossings, against its margins
+allowance:
+	tclsh blocks/lna/allowance.tcl
 
 test: all tests check-layout signoff
 

@@ -8,7 +8,15 @@ namespace eval rfc::charact {
         nfet_01v8 {vds 0.5 sign -1}
         pfet_01v8 {vds 0.95 sign 1}
     }
-    variable lengths {0.15 0.3 0.5}
+    variable lengths {0.15 0.3 0.5 1}
+    # Tables at the LNA's own terminal voltages, {device length vds vsb}, for the devices
+    # that sit far from the first: Mn's drain at about 0.35 V, Mc's source there with its
+    # drain 0.45 V above, Mp's source 0.35 V below vdd at 0.65 V VSD, the header at 0.4 V
+    # VSD. Their names end in _vds and _vsb with the voltages.
+    variable variants {
+        {nfet_01v8 0.15 0.35 0} {nfet_01v8 0.15 0.45 0.35} {pfet_01v8 0.15 0.65 0.35}
+        {pfet_01v8 0.5 0.4 0} {pfet_01v8 1 0.4 0}
+    }
     variable finger_width 2
     variable frequency 915e6
     variable densities {0.01 0.03 0.1 0.3 1 2 3 5 7 10 12 15 20 30 50 70 100 150 200}
@@ -19,8 +27,15 @@ namespace eval rfc::charact {
     }
 }
 
-proc rfc::charact::table_name {device length corner} {
-    return "${device}_l[string map {. p} $length]_$corner"
+proc rfc::charact::table_name {device length corner {vds ""} {vsb 0}} {
+    set name "${device}_l[string map {. p} $length]_$corner"
+    if {$vds ne ""} {
+        append name _vds[string map {. p} $vds]
+    }
+    if {$vsb != 0} {
+        append name _vsb[string map {. p} $vsb]
+    }
+    return $name
 }
 
 proc rfc::charact::models {} {
@@ -37,7 +52,7 @@ proc rfc::charact::models {} {
 
 # DECK
 # one 2 um finger at the LNA's drain voltage, swept in drain current density
-proc rfc::charact::deck {device length corner_name corner} {
+proc rfc::charact::deck {device length corner_name corner {vds ""} {vsb 0}} {
     variable here
     variable devices
     variable finger_width
@@ -47,17 +62,22 @@ proc rfc::charact::deck {device length corner_name corner} {
         error "charact: unknown device $device"
     }
     set vdd [dict get $corner vdd]
-    set vds [dict get $devices $device vds]
+    if {$vds eq ""} {
+        set vds [dict get $devices $device vds]
+    }
     set sign [dict get $devices $device sign]
     set inner "m.xdut.msky130_fd_pr__$device"
 
-    # nfet: source on 0, drain at vds; pfet: source on vdd, drain vds below it
+    # nfet: body on 0, source vsb above it, drain vds above the source; pfet: body on
+    # vdd, source vsb below it, drain vds below the source
     if {$device eq "nfet_01v8"} {
-        set vsource 0
-        set vdrain $vds
+        set vbody 0
+        set vsource $vsb
+        set vdrain [expr {$vsb + $vds}]
     } else {
-        set vsource $vdd
-        set vdrain [expr {$vdd - $vds}]
+        set vbody $vdd
+        set vsource [expr {$vdd - $vsb}]
+        set vdrain [expr {$vsource - $vds}]
     }
     set id_expression [expr {$sign < 0 ? "-i(vsense)" : "i(vsense)"}]
     set omega [expr {2 * acos(-1) * $frequency}]
@@ -84,14 +104,21 @@ echo "point @K@ @TARGET@ $gate $&@@M@[id] $&@@M@[vth] $&@@M@[vdsat] $&@@M@[gm] $
 ac lin 1 @F@ @F@
 let cgg = -imag(i(vgate)) / @OMEGA@
 set gate_capacitance = $&cgg
+let cdg = imag(i(vsense)) / @OMEGA@
+set drain_transcapacitance = $&cdg
 alter vgate ac = 0
 alter vdrain ac = 1
 ac lin 1 @F@ @F@
 let cgd = imag(i(vgate)) / @OMEGA@
 let cdd = -imag(i(vsense)) / @OMEGA@
-alter vdrain ac = 0
-alter vgate ac = 1
 echo "caps @K@ $gate_capacitance $&cgd $&cdd"
+alter vdrain ac = 0
+alter vsource ac = 1
+ac lin 1 @F@ @F@
+let cgs = imag(i(vgate)) / @OMEGA@
+alter vsource ac = 0
+alter vgate ac = 1
+echo "trans @K@ $drain_transcapacitance $&cgs"
 noise v(out) vgate lin 1 @F@ @F@ 1
 let flicker = onoise.@M@.1overf
 let channel = onoise.@M@.id
@@ -101,7 +128,7 @@ echo "noise @K@ $&onoise_spectrum $&flicker $&channel"
 
     set template [rfc::charact::read_file [file join $here device.sp]]
     return [string map [list @LIB@ [models] @PROCESS@ [dict get $corner process] \
-        @TEMP@ [dict get $corner temp] @VDRAIN@ $vdrain @VSOURCE@ $vsource @VDD@ $vdd \
+        @TEMP@ [dict get $corner temp] @VDRAIN@ $vdrain @VSOURCE@ $vsource @VBODY@ $vbody @VDD@ $vdd \
         @DEVICE@ $device @W@ $finger_width @L@ $length @AREA@ $area @PERIMETER@ $perimeter @ID@ $id_expression \
         @POINTS@ [string trim $points]] $template]
 }
@@ -150,7 +177,7 @@ proc rfc::charact::is_number {value} {
 # Every density gets exactly one point, caps and noise line. A density that the gate
 # sweep up to vdd does not reach is measured at the sweep's top, and the table lists it
 # as beyond vdd. Anything ngspice prints as an error fails the table.
-proc rfc::charact::parse_log {path device length corner_name corner} {
+proc rfc::charact::parse_log {path device length corner_name corner {vsb 0}} {
     variable densities
     variable finger_width
     set text [read_file $path]
@@ -211,7 +238,7 @@ proc rfc::charact::parse_log {path device length corner_name corner} {
         if {$id > 1.002 * $target || $gm <= 0 || $cgg <= 0} {
             error "charact: $path: point $k has id $id A for $target A, gm $gm, cgg $cgg"
         }
-        set vgs [expr {$device eq "nfet_01v8" ? $vg : [dict get $corner vdd] - $vg}]
+        set vgs [expr {$device eq "nfet_01v8" ? $vg - $vsb : [dict get $corner vdd] - $vsb - $vg}]
         lappend rows [list [expr {$id / $W * 1e6}] $vgs [expr {abs($vth)}] [expr {abs($vdsat)}] \
             [expr {$gm / $W}] [expr {$gds / $W}] [expr {abs($gmb) / $W}] \
             [expr {$cgg / $W}] [expr {($cgg - $cgd) / $W}] [expr {$cgd / $W}] \
@@ -224,6 +251,86 @@ proc rfc::charact::parse_log {path device length corner_name corner} {
     return [dict create rows $rows beyond $beyond reach [expr {abs($reach) / $W * 1e6}]]
 }
 
+# FORWARD TRANSCAPACITANCE
+# Cdg, the drain current's part in quadrature with the gate voltage, per um at each
+# density of a table. The model's gate-drain capacitor is reciprocal and carries Cgd,
+# which leaves out Cdg - Cgd in the forward path. It goes to NAME.cdg beside the table.
+proc rfc::charact::parse_trans {path parsed} {
+    variable densities
+    variable finger_width
+    set text [read_file $path]
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^trans ([0-9]+) (\S+) (\S+)$} $line -> k value source]} continue
+        if {![is_number $value] || ![is_number $source]} {
+            error "charact: $path: garbled line '$line'"
+        }
+        dict set found $k [list $value $source]
+    }
+    set rows [dict get $parsed rows]
+    set out {}
+    set k 0
+    set index 0
+    foreach density $densities {
+        incr k
+        if {$density in [dict get $parsed beyond]} continue
+        if {![dict exists $found $k]} {
+            error "charact: $path: no trans line for $density uA/um"
+        }
+        lassign [dict get $found $k] drain source
+        lappend out [list [lindex $rows $index 0] [expr {$drain / $finger_width}] [expr {$source / $finger_width}]]
+        incr index
+    }
+    if {$index != [llength $rows]} {
+        error "charact: $path: [llength $rows] rows against $index trans lines"
+    }
+    return $out
+}
+
+proc rfc::charact::write_trans {path rows} {
+    set f [open $path w]
+    puts $f "# Generated by charact/tables.tcl from ngspice; rebuild with make charact."
+    puts $f "columns {density_ua_um cdg_f_um cgs_source_f_um}"
+    puts $f "rows {"
+    foreach row $rows {
+        puts $f "    {[format_row $row]}"
+    }
+    puts $f "}"
+    close $f
+}
+
+# {cdg cgs} of a device at DENSITY and WIDTH, read as rfc::device_at reads its table:
+# Cdg, and the gate's capacitance to the source alone with the body held apart
+proc rfc::transcapacitance_at {directory device length corner density width {vds ""} {vsb 0}} {
+    set path [file join $directory [rfc::charact::table_name $device $length $corner $vds $vsb].cdg]
+    if {![file readable $path]} {
+        error "charact: no table $path"
+    }
+    set text [rfc::charact::read_file $path]
+    if {[catch {dict get $text rows} rows] || [llength $rows] < 2} {
+        error "charact: $path holds no rows"
+    }
+    foreach row $rows {
+        if {[llength $row] != 3 || [lsearch -not [lmap v $row {string is double -strict $v}] 1] >= 0} {
+            error "charact: $path row is garbled: $row"
+        }
+    }
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    set density [expr {min(max($density, $low), $high)}]
+    for {set i 1} {$i < [llength $rows] - 1} {incr i} {
+        if {[lindex $rows $i 0] >= $density} break
+    }
+    set a [lindex $rows [expr {$i - 1}]]
+    set b [lindex $rows $i]
+    set t [expr {log(double($density) / [lindex $a 0]) / log(double([lindex $b 0]) / [lindex $a 0])}]
+    set out {}
+    foreach column {1 2} {
+        lappend out [expr {([lindex $a $column] + $t * ([lindex $b $column] - [lindex $a $column])) * $width}]
+    }
+    return $out
+}
+
 proc rfc::charact::format_row {row} {
     set out {}
     foreach value $row {
@@ -232,7 +339,7 @@ proc rfc::charact::format_row {row} {
     return $out
 }
 
-proc rfc::charact::write_table {path device length corner_name corner parsed} {
+proc rfc::charact::write_table {path device length corner_name corner parsed {vds ""} {vsb 0}} {
     variable devices
     variable finger_width
     variable frequency
@@ -245,7 +352,10 @@ proc rfc::charact::write_table {path device length corner_name corner parsed} {
     puts $f "process [dict get $corner process]"
     puts $f "temp_c [dict get $corner temp]"
     puts $f "vdd_v [dict get $corner vdd]"
-    puts $f "vds_v [dict get $devices $device vds]"
+    puts $f "vds_v [expr {$vds eq "" ? [dict get $devices $device vds] : $vds}]"
+    if {$vsb != 0} {
+        puts $f "vsb_v $vsb"
+    }
     puts $f "finger_width_um $finger_width"
     puts $f "frequency_hz $frequency"
     puts $f "beyond_vdd_ua_um {[dict get $parsed beyond]}"
@@ -305,13 +415,13 @@ proc rfc::read_table {path} {
 # Columns interpolated linearly in the logarithm of the density, then scaled to the
 # width. Adds gm/ID, fT and gamma (channel noise over 4kT gm, the gamma/alpha of the
 # dissertation's equation 2-31) at the corner temperature.
-proc rfc::device_at {directory device length corner density width} {
+proc rfc::device_at {directory device length corner density width {vds ""} {vsb 0}} {
     foreach {name value} [list density $density width $width] {
         if {![string is double -strict $value] || $value <= 0} {
             error "charact: $name $value refused, it must be above zero"
         }
     }
-    set path [file join $directory [rfc::charact::table_name $device $length $corner].tcl]
+    set path [file join $directory [rfc::charact::table_name $device $length $corner $vds $vsb].tcl]
     set table [rfc::read_table $path]
     set rows [string trim [dict get $table rows]]
     set rows [lmap row [split $rows \n] {lindex [string trim $row] 0}]
@@ -412,16 +522,21 @@ proc rfc::charact::main {argv} {
     variable root
     variable devices
     variable lengths
+    variable variants
     set out [file join $root build charact]
     set limits [file join $root signoff lna.limits.toml]
     set jobs [cores]
     set only {}
+    set only_lengths {}
+    set variants_only 0
     foreach {option value} $argv {
         switch -- $option {
             --out { set out $value }
             --limits { set limits $value }
             --jobs { set jobs $value }
             --corner { lappend only $value }
+            --length { lappend only_lengths $value }
+            --variants-only { set variants_only $value }
             default { error "charact: unknown option $option" }
         }
     }
@@ -437,29 +552,50 @@ proc rfc::charact::main {argv} {
         set corners $chosen
     }
 
+    if {[llength $only_lengths] > 0} {
+        foreach length $only_lengths {
+            if {$length ni $lengths} {
+                error "charact: --length $length is not one of $lengths"
+            }
+        }
+        set lengths $only_lengths
+    }
+
     set runs_folder [file join $out runs]
     file mkdir $runs_folder
     set spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
     set runs {}
     set jobs_list {}
-    dict for {corner_name corner} $corners {
+    set plan {}
+    if {!$variants_only} {
         foreach device [dict keys $devices] {
             foreach length $lengths {
-                set name [table_name $device $length $corner_name]
-                set folder [file join $runs_folder $name]
-                file mkdir $folder
-                set f [open [file join $folder .spiceinit] w]
-                puts -nonewline $f $spiceinit
-                close $f
-                set deck [file join $folder $name.sp]
-                set f [open $deck w]
-                puts -nonewline $f [deck $device $length $corner_name $corner]
-                close $f
-                set log [file join $folder $name.log]
-                file delete $log
-                lappend runs [list $folder $deck $log]
-                lappend jobs_list [list $name $device $length $corner_name $corner $log]
+                lappend plan [list $device $length "" 0]
             }
+        }
+    }
+    foreach variant $variants {
+        if {[lindex $variant 1] in $lengths} {
+            lappend plan $variant
+        }
+    }
+    dict for {corner_name corner} $corners {
+        foreach item $plan {
+            lassign $item device length vds vsb
+            set name [table_name $device $length $corner_name $vds $vsb]
+            set folder [file join $runs_folder $name]
+            file mkdir $folder
+            set f [open [file join $folder .spiceinit] w]
+            puts -nonewline $f $spiceinit
+            close $f
+            set deck [file join $folder $name.sp]
+            set f [open $deck w]
+            puts -nonewline $f [deck $device $length $corner_name $corner $vds $vsb]
+            close $f
+            set log [file join $folder $name.log]
+            file delete $log
+            lappend runs [list $folder $deck $log]
+            lappend jobs_list [list $name $device $length $corner_name $corner $log $vds $vsb]
         }
     }
 
@@ -468,12 +604,17 @@ proc rfc::charact::main {argv} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     foreach job $jobs_list {
-        lassign $job name device length corner_name corner log
-        if {[catch {parse_log $log $device $length $corner_name $corner} parsed]} {
+        lassign $job name device length corner_name corner log vds vsb
+        if {[catch {parse_log $log $device $length $corner_name $corner $vsb} parsed]} {
             lappend failures $parsed
             continue
         }
-        write_table [file join $out $name.tcl] $device $length $corner_name $corner $parsed
+        write_table [file join $out $name.tcl] $device $length $corner_name $corner $parsed $vds $vsb
+        if {[catch {parse_trans $log $parsed} trans]} {
+            lappend failures $trans
+            continue
+        }
+        write_trans [file join $out $name.cdg] $trans
         rfc::read_table [file join $out $name.tcl]
     }
     puts "charact: [llength $runs] ngspice runs on $jobs cores in [format %.1f $seconds] s"

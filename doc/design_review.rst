@@ -23,6 +23,8 @@ over the catalogue. R17 and R18 were found while the pair, mirror and slice
 generators were brought up, by ``signoff run signoff/primitives.toml`` (drc)
 and by the ring check on the new cells, and R19 by the pair bench in that run.
 R20 was found by the MiM bench while the array generator was brought up.
+R21 to R29 come from the review of the layout plan and of the crossings, and
+R35 was found while the sizing was re-centred against them.
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +300,98 @@ R20 was found by the MiM bench while the array generator was brought up.
        the capm to the contact, whose resistance neither the kit model nor
        Magic gives. About 3 % of the same overcount remains.
      - mim bench, stretch row mim_cap; tests/sh/mim_cap_hand.sh.
+   * - R21
+     - The kit model takes ad, as, pd and ps as zero when a line leaves them
+       out, so the schematic had no junction capacitance. With 0.28 um2 and
+       2.28 um per side of a 2 um finger, as Magic extracts an inner finger,
+       S11 at ff 85 C went from -11.31 to -10.31 dB and NF at ss 85 C from
+       4.12 to 4.21 dB.
+     - high
+     - Every MOS line of the schematic carries the junctions of the rows the
+       layout will draw (rows of at most 8 fingers, each starting on a source
+       column), from rfc::mos_junctions in lib/mos.tcl.
+     - tests/sh/lna_junctions.sh: lna_unit_nfet and lna_unit_pfet against
+       ``signoff extract``, summed per net, within 1 %. The schematic rows at
+       every corner in the signoff run of signoff/lna.toml of 2026-12-23
+       (doc/lna.rst).
+   * - R22
+     - With the junctions and the wiring allowance, S11 at ff 85 C was
+       -9.60 dB and NF at ss 85 C 4.29 dB. The off LG gates cost 1.4 dB of
+       S11 and 0.2 dB of NF there, and the sizing's nodal model judged S11 at
+       ss -40 C and left the LG gates out.
+     - high
+     - The sizing is re-centred on the schematic with junctions, LG gates
+       and allowance, to the margins of S11 -11 dB, NF 4.2 dB, gain 16 dB and
+       3.7 mA at the eleven corners. The nodal model gains the junctions, the
+       LG switches in every mode and the allowance.
+     - ``make allowance`` (tests/sh/lna_allowance.sh runs it with --strict):
+       S11 -14.46 dB at ff_hot, NF 4.00 dB at ss_hot, gain 18.71 dB at
+       ff_hot, 3.604 mA at ff_hot, in the run of 2026-12-23. The
+       model-against-schematic comparison is in tests/tclsh/lna_sizing.tcl
+       (doc/lna_sizing.rst).
+   * - R24
+     - The layout plan drew slice 2 as two unit slices while the schematic
+       had one slice 2 with one RB, pg, x and sp. Strapped, the two RBs
+       merge to w = 0.70 against 0.35 and fail LVS on size, and unstrapped,
+       the layout has four of each net against three.
+     - high
+     - The schematic is written as four unit slices, slice 2 being two units
+       that share only their enables, each with its own Sh, Cb, Mp, Cp, RB,
+       Mc, Mn, x, sp, pg, hb, gc and switches.
+     - lvs of signoff/lna.toml once the layout exists; not run yet. The op
+       bench prints the shift of all four pg nets between HG and LG2
+       (tests/sh/lna_benches.sh holds it under 10 mV).
+   * - R26
+     - The allowance left out the couplings inside the arrays and the MiM
+       plates. Each off LG switch finger couples about 0.3 fF from rf_out to
+       its bank, Mp's strips about 60 fF from rf_out to sp, and Cp's
+       bottom plate was on g.
+     - medium
+     - The array couplings are taken from ``signoff extract`` of one row of
+       each array kind (blocks/lna/couplings.sh, blocks/lna/array_couplings.txt)
+       and added in the allowance wrapper, together with Cin's bottom plate on
+       rf_in. Cp's top plate is on g.
+     - The allowance run of 2026-12-23. The extraction gives 2.74 fF per
+       8-finger row from drain to source (0.34 fF per finger, Mp 44 fF in
+       all at the re-centred point) and puts 3.5 fF per Mn row on g; the
+       parasitic report after layout is not built yet.
+   * - R28
+     - The feedback resistance moves with the MOS corner and the R corner.
+       With junctions and the allowance, S11 at ff 85 C with R and C high
+       was -8.50 dB, NF at ss 85 C with R and C low 4.63 dB, and S11 at ff
+       85 C and 1.62 V -9.27 dB.
+     - high
+     - The sizing is judged at the crossings as well as the corners, to S11
+       -10.3 dB, NF 4.4 dB and gain 15 dB. The re-centred point has Cb of
+       24 units per weight, Mp and Mc of 32 fingers per unit, Cin of 20 pF,
+       1 pF on each cascode gate, one nfet LG switch of 56 fingers, the
+       header at l = 1 um and 3.52 mA.
+     - ``make allowance`` at the crossings of 2026-12-23: S11 -12.82 dB at
+       ff_hot_rc_high, NF 4.25 dB at ss_hot_rc_low, gain 18.46 dB at
+       ff_hot_low_vdd; the crossing table of doc/lna.rst, which keeps the
+       landed point's failures beside them.
+   * - R29
+     - The kit sets scale to 1u, so junctions written as ad=0.28p or
+       pd=2.28u are scaled a second time and vanish. A finger's drain
+       capacitance was 0.773 fF with or without them.
+     - medium
+     - The schematic writes ad, as, pd and ps unitless.
+     - tests/sh/lna_junctions.sh: one 2/0.15 finger at tt, 0.772 fF without
+       junctions, 1.396 fF with them, 0.772 fF with suffixed values.
+   * - R35
+     - The kit divides its mismatch by the square root of w l mult, and a
+       line with m alone draws one finger's spread for the whole device. The
+       HG current over 30 samples at tt ran from 3.01 to 3.72 mA on the
+       landed schematic (signoff run of 2026-12-22). On a trial point of the
+       re-centring the sigma was 5.6 % of the mean without mult and 2.3 %
+       with it.
+     - medium
+     - Every multi-finger MOS line carries mult equal to m, and so does the
+       bench's mirror. The header is 2/1 um so that its copy has twice the
+       area, which with mult took the largest deviation from the mean from
+       5.25 to 3.99 % in the lever runs.
+     - op bench, stretch row idd_mc, and the 30-sample margin of ``make
+       allowance``: 4.16 % at most from the mean in the run of 2026-12-23.
 
 Corrected figures
 -----------------

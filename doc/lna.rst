@@ -9,9 +9,12 @@ slices of weights 1, 1 and 2, drawn as four unit slices of weight 1: slice 2
 is two units that share only their enables. Each unit has its own header Sh
 (a long pfet current source, bypassed to vss by Cb at its drain sp), Mp with
 its gate pg AC-coupled to g by Cp and biased from pb through RB, Mc on Mn's
-drain x, Mn, and the switches that turn it off. Cp has its top plate on g and
-its bottom plate on pg, so that the plate under it loads pg and not the input.
-Cin (20 pF) blocks DC at rf_in. rf_out drives the 100 fF load with no buffer.
+drain x with 1 pF from its gate gc to vss, Mn, and the switches that turn it
+off. Cp has its top plate on g and its bottom plate on pg, so that the plate
+under it loads pg and not the input. Mc's gate is fed from vcas through a
+pass gate of about 4 kohm, so without a capacitor of its own it is not at AC
+ground at 915 MHz, and the cascode then costs gain and match. Cin (20 pF)
+blocks DC at rf_in. rf_out drives the 100 fF load with no buffer.
 
 The sizes come from blocks/lna/lna.sizing, which the sizing study
 (doc/lna_sizing.rst) chose. blocks/lna/schematic.tcl writes the netlist
@@ -69,10 +72,9 @@ LG2    0           RF_HG parallel RF_LG2    slice_en 001, lg 01
 A slice is switched off by pulling its header gates to vdd and its cascode
 gates to vss. Mp's gate stays on pb through RB in every mode (design review
 R1). lg[1] switches RF_LG1 in and lg[0] RF_LG2, each through one nfet of
-24 fingers from rf_out to the bank. The switch passes about 0.85 V, where a
-pfet beside it adds little, and in HG its off capacitance loads rf_out and,
-through the bank, g, so it is kept small at the cost of the LG steps at the
-cold corners (see Schematic figures).
+56 fingers from rf_out to the bank (29 ohm at tt, under 10 % of either
+bank). The switch passes about 0.8 V, where a pfet beside it adds little, and
+in HG its off capacitance loads rf_out and, through the bank, g.
 
 Ports
 -----
@@ -180,23 +182,23 @@ on the committed sizing):
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 18.94      -15.14    3.36     3.556     7.28      13.03
-tt_cold            18.81      -15.95    2.61     3.511     6.71      11.90
-tt_hot             18.99      -13.90    4.00     3.590     7.58      13.70
-ss_cold            19.19      -20.02    2.66     3.479     5.82      10.63
-ss_hot             19.26      -15.60    4.08     3.569     7.59      13.73
-ff_cold            18.31      -12.94    2.62     3.530     6.79      12.04
-ff_hot             18.52      -11.81    4.00     3.604     7.42      13.50
-sf_cold            18.29      -14.86    2.55     3.495     6.99      12.41
-sf_hot             18.70      -13.74    3.96     3.581     7.62      13.80
-fs_cold            19.21      -17.09    2.64     3.494     5.21      9.74
-fs_hot             19.18      -13.93    4.03     3.594     7.27      13.21
+tt                 19.24      -19.59    3.28     3.556     8.00      14.21
+tt_cold            19.35      -21.13    2.54     3.511     7.63      13.34
+tt_hot             19.14      -17.48    3.92     3.590     8.22      14.79
+ss_cold            19.70      -22.73    2.60     3.479     7.19      12.70
+ss_hot             19.38      -20.37    4.00     3.569     8.39      15.10
+ff_cold            18.88      -16.61    2.53     3.530     7.47      13.10
+ff_hot             18.71      -14.46    3.91     3.604     7.97      14.42
+sf_cold            19.32      -20.35    2.52     3.495     7.87      13.69
+sf_hot             19.14      -17.64    3.88     3.581     8.26      14.81
+fs_cold            19.36      -21.70    2.57     3.494     6.51      11.71
+fs_hot             19.12      -17.14    3.96     3.594     8.05      14.56
 =================  =========  ========  =======  ========  ========  ========
 
-Every margin of the eleven corners is met: S11 -11.81 dB at ff_hot, NF
-4.08 dB at ss_hot, gain 18.29 dB at sf_cold and 3.604 mA at ff_hot. Over the
-30 mismatch samples at tt the HG current runs from 3.422 to 3.694 mA about a
-mean of 3.559 mA, 3.85 % at most from it.
+Every margin of the eleven corners is met: S11 -14.46 dB at ff_hot, NF
+4.00 dB at ss_hot, gain 18.71 dB at ff_hot and 3.604 mA at ff_hot. Over the
+30 mismatch samples at tt the HG current runs from 3.402 to 3.662 mA about a
+mean of 3.550 mA, 4.16 % at most from it.
 
 Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 (the rows signoff holds the schematic to):
@@ -204,27 +206,23 @@ Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 19.77      -23.74    3.09     3.556     7.70      13.12
-tt_cold            19.59      -26.38    2.39     3.511     7.12      12.01
-tt_hot             19.86      -20.62    3.68     3.590     8.00      13.78
-ss_cold            19.97      -24.52    2.44     3.479     6.14      10.59
-ss_hot             20.15      -22.68    3.76     3.569     8.01      13.78
-ff_cold            19.10      -18.23    2.40     3.530     7.20      12.20
-ff_hot             19.38      -16.39    3.68     3.604     7.83      13.59
-sf_cold            19.00      -20.77    2.35     3.495     7.38      12.55
-sf_hot             19.59      -20.27    3.66     3.581     8.07      13.95
-fs_cold            19.95      -29.87    2.41     3.494     5.46      9.57
-fs_hot             20.03      -20.20    3.70     3.594     7.64      13.18
+tt                 20.14      -26.65    3.00     3.556     8.49      14.34
+tt_cold            20.17      -21.85    2.30     3.511     8.09      13.45
+tt_hot             20.13      -27.59    3.59     3.590     8.74      14.93
+ss_cold            20.51      -17.11    2.36     3.479     7.62      12.72
+ss_hot             20.38      -23.37    3.67     3.569     8.91      15.22
+ff_cold            19.70      -28.13    2.30     3.530     7.93      13.24
+ff_hot             19.68      -21.38    3.58     3.604     8.47      14.56
+sf_cold            20.12      -21.46    2.29     3.495     8.33      13.82
+sf_hot             20.10      -31.79    3.56     3.581     8.78      14.97
+fs_cold            20.21      -22.30    2.33     3.494     6.92      11.69
+fs_hot             20.13      -24.83    3.62     3.594     8.55      14.66
 =================  =========  ========  =======  ========  ========  ========
 
 The power-down current is at most 0.40 uA (ff_hot). The LG current ratios
-are 0.522 and 0.284 at every corner. The LG steps miss their stretch rows at
-fs_cold (5.46 and 9.57 dB against 6 and 10 dB), and LG1 is also short at
-ss_cold with the allowance, because the LG switch is a single nfet of 24
-fingers whose on-resistance (67 ohm at tt, 18 and 23 % of the banks) rises at
-the cold slow-nfet corners. A larger switch buys the steps back with HG S11
-at the crossings, which is binding: 32 fingers raised the LG1 step at
-fs_cold to 5.59 dB and took S11 at ff_hot_rc_high from -10.49 to -10.34 dB.
+are 0.522 and 0.284 at every corner, and the LG steps are least at fs_cold
+(6.92 and 11.69 dB on the schematic, 6.51 and 11.71 dB with the allowance),
+where the LG switch has its highest on-resistance.
 
 Crossings
 ---------
@@ -238,19 +236,19 @@ units, Cp top on g) and run through the same allowance flow on 2026-12-23;
 Crossing           Landed                   Re-centred
                    S11 / NF / gain (dB)     S11 / NF / gain (dB)
 =================  =======================  =======================
-ss_cold            -12.05 / 3.15 / 16.93    -20.02 / 2.66 / 19.19
-ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -11.24 / 4.06 / 18.27
-ff_cold_rc_high    -8.86 / 2.87 / 16.68     -11.74 / 2.47 / 19.08
-ff_hot_rc_high     -7.78 / 4.32 / 16.40     -10.49 / 3.81 / 19.15
-ss_cold_rc_low     -13.43 / 3.40 / 16.19    -22.59 / 2.85 / 18.14
-ss_hot_rc_low      -11.05 / 5.00 / 15.88    -19.07 / 4.33 / 18.32
+ss_cold            -12.05 / 3.15 / 16.93    -22.73 / 2.60 / 19.70
+ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -13.67 / 3.97 / 18.46
+ff_cold_rc_high    -8.86 / 2.87 / 16.68     -14.96 / 2.40 / 19.48
+ff_hot_rc_high     -7.78 / 4.32 / 16.40     -12.82 / 3.73 / 19.25
+ss_cold_rc_low     -13.43 / 3.40 / 16.19    -18.09 / 2.80 / 18.79
+ss_hot_rc_low      -11.05 / 5.00 / 15.88    -26.42 / 4.25 / 18.54
 =================  =======================  =======================
 
 The landed point failed S11 at four crossings and NF at two, and at the
 eleven corners it failed S11 (-8.36 dB at ff_hot), NF (4.68 dB at ss_hot)
 and gain (15.93 dB at ff_hot) against the margins. The re-centred point
-meets every crossing margin, with S11 at ff_hot_rc_high (-10.49 against
--10.3 dB) and NF at ss_hot_rc_low (4.33 against 4.4 dB) the closest. High
+meets every crossing margin, with NF at ss_hot_rc_low (4.25 against 4.4 dB)
+the closest and S11 at ff_hot_rc_high (-12.82 against -10.3 dB) next. High
 R and C against ff raise RF and cost S11, and low R and C against ss lower
 RF and cost NF, so the two pull against each other across the resistor
 spread. The HG current at the crossings is 3.43 to 3.61 mA.
@@ -267,14 +265,14 @@ eleven corners on the same day.
 ====================  ============  ========================================
 Entry                 Row           Result on the schematic
 ====================  ============  ========================================
-rf_halved             spec:gain     not caught: 14.51 dB at worst (sf_cold);
+rf_halved             spec:gain     not caught: 15.05 dB at worst (ff_hot);
                                     listed as pending
-rf_halved_nf          spec:nf       caught: 4.67 dB at ss_hot, five corners
+rf_halved_nf          spec:nf       caught: 4.59 dB at ss_hot, two corners
                                     above 4.5 dB
-input_fingers_        spec:nf       not caught: 4.33 dB at worst (ss_hot),
-halved_nf                           from 3.76 dB; listed as pending
-input_fingers_        spec:s11      not caught: -16.57 dB at worst (fs_hot)
-halved_s11                          against -16.39 dB; listed as pending
+input_fingers_        spec:nf       not caught: 4.31 dB at worst (ss_hot),
+halved_nf                           from 3.67 dB; listed as pending
+input_fingers_        spec:s11      not caught: -17.57 dB at worst (ss_hot)
+halved_s11                          against -17.11 dB; listed as pending
 ====================  ============  ========================================
 
 The re-centred point has more current and less capacitance on g and rf_out

@@ -15,10 +15,10 @@ Device tables
 -------------
 
 ``make charact`` runs charact/tables.tcl, which measures nfet_01v8 and
-pfet_01v8 at L = 0.15, 0.3 and 0.5 um at every corner of the LNA's limits (tt at
+pfet_01v8 at L = 0.15, 0.3, 0.5 and 1 um at every corner of the LNA's limits (tt at
 27 C, and tt, ss, ff, sf and fs at -40 C and 85 C, all at 1.8 V). Each table comes from one ngspice run of charact/device.sp on one 2 um finger,
-with the models loaded once (66 tables since the 0.5 um length was added for
-the header). The body is on the source, and the drain and
+with the models loaded once (88 tables at these lengths, and 55 more at the
+LNA's own terminal voltages, described with the nodal model). The body is on the source, and the drain and
 source junctions are those of an inner finger of a mos_array row. The drain is
 held at the LNA's operating value: 0.5 V for the nfet (Mn) and 0.95 V below
 the source for the pfet (Mp).
@@ -210,8 +210,9 @@ sizing aims at a small Rn (a large gm) instead.
 Sizing method
 -------------
 
-blocks/lna/sizing.tcl sizes the HG core at 3.2 mA and 915 MHz. It works on
-two descriptions of the same circuit.
+blocks/lna/sizing.tcl sizes the HG core at 915 MHz, first at 3.2 mA and,
+since the re-centring, at 3.52 mA. It works on two descriptions of the same
+circuit.
 
 - The equations of the dissertation's sections 2.3 to 2.4 for the input
   devices alone: Zopt* by equation 2-24 and its approximation 2-27, Gn by
@@ -220,14 +221,12 @@ two descriptions of the same circuit.
   device with gm = gmn + gmp, their gate resistances weighted by gm
   squared, and Mc's noise is the load noise i_nL, as much of it as reaches
   the output past Mn's drain node.
-- A nodal model of the whole core (blocks/lna/model.tcl) with every element
-  of the slice: Cin, RF, Mn with Mc on its drain, Mp with Cp, RB and the
-  source bypass Cb, the gate resistances and the 100 fF load. Each device
-  takes gm, gds, its capacitances and its drain noise from the tables at its
-  own current density. Zin at rf_in is equation 2-32 with RF added to Cgd
-  in the feedback admittance, and the tests hold the model to that closed
-  form. Gain, S11 over the band and F at 50 ohm come from the nodal model,
-  with each noise source's share of F - 1.
+- A nodal model of the whole LNA (blocks/lna/model.tcl, built by
+  ``rfc::lna::circuit``) with every device of the schematic that carries RF,
+  described in the next section. Zin at rf_in is equation 2-32 with RF added
+  to Cgd in the feedback admittance, and the tests hold the solver to that
+  closed form. Gain, S11 over the band and F at 50 ohm come from the nodal
+  model, with each noise source's share of F - 1.
 
 The sweep takes the fingers per unit of Mn (with Mc the same) and of Mp from
 32 to 64 in steps of 8, because the arrays are built from 8-finger unit
@@ -237,90 +236,258 @@ ss -40 C, ss 85 C, ff 85 C and tt 85 C, and a typical gain of 18 to 20 dB at
 tt, which keeps the plan's 19 dB target and its room for IIP3. Among those
 we take the least gate width whose worst-corner NF is within 0.05 dB of the
 best, because the last hundredths of a dB cost area and input capacitance.
-The header is modelled as a current source (the table of a 0.5 um pfet at the
+The header is modelled as a current source (the table of its pfet at the
 slice current), since the bias scheme below was chosen with it. The winner is
 run at all eleven corners, and the LG segment counts are those whose steps
-at tt are nearest 7 and 12 dB.
+at tt are nearest 7 and 12 dB. This sweep chose the point of 2026-12-22. The
+committed point was re-centred on the schematic, as the section on the
+chosen point explains, and the sweep now only reports (``--sweep FILE``).
 
+
+Nodal model of the drawn circuit
+--------------------------------
+
+The model holds the four unit slices as the schematic draws them. The units
+that are on are lumped into one group and those that are off into another,
+because identical units in parallel share their node voltages. It contains:
+
+- Mn, Mc and Mp from the device tables, with Mc's and Mp's body effect (gmb)
+  and the forward transcapacitance Cdg of each, the header Sh with its gate
+  node behind its pass gate, Cb, Cp (top plate on g) and RB per unit;
+- Mc's gate node gc behind its pass gate to vcas (1 pF) and the pull-down,
+  and the header's gate behind its pass gate to hb and the pull-up;
+- both LG banks: the RF_LG segments from the bank node to g and the switch
+  between the bank node and rf_out, off in HG and on in its own mode;
+- in LG1 and LG2 the off units: Mn's channel holding x at vss, Mc and Mp cut
+  off, Mc's gate pulled to vss, Cb, Cp and RB on their own nodes;
+- the row-end junctions of ``rfc::mos_junctions`` on every device, Mc's
+  source junction on x and the header's drain junction on sp;
+- optionally the gate resistance of the fingers with the gate feed, the
+  wiring allowance of the layout plan and the array couplings of
+  blocks/lna/array_couplings.txt.
+
+Cin, Cp, Cb and the vcas capacitor are counted in whole MiM units of
+11 x 11 um, as the schematic places them. Every element comes from a table;
+the model reads neither the schematic's netlist nor its ``.op``.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+Three kinds of data are added to ``make charact``:
+
+- Device tables at the LNA's own terminal voltages, beside the first ones
+  (charact/tables.tcl, names ending in ``_vds`` and ``_vsb``): Mn's drain at
+  0.35 V, Mc at 0.45 V VDS with its source 0.35 V above the body, Mp at
+  0.65 V VSD with its source 0.35 V below vdd, the header at 0.4 V VSD, and
+  the header at L = 1 um. The model takes the table nearest the operating
+  point. With the tables at 0.5 and 0.95 V alone, the model's gain was
+  0.3 dB high, because Mp's output conductance at 0.95 V is 5 % low.
+- Cdg next to every table (``NAME.cdg``), the drain current in quadrature
+  with the gate voltage. The model's gate-drain capacitor is reciprocal and
+  carries Cgd, and a transcapacitance of Cdg - Cgd is added in the forward
+  path. At 7 uA/um Mn has Cdg of 0.46 fF/um against Cgd of 0.25 fF/um.
+  The same run measures the gate's capacitance to the source alone. The
+  model still places the gate-to-body part on the source, because with it on
+  the body the model's Re{Zin} fell 3 ohm below the schematic's.
+- Passives per corner (charact/passives.tcl, ``passives_CORNER.tcl``): the
+  res_high_po_0p35 segment at 0.5, 2 and 5 um and its capacitance, the MiM
+  unit, the junction of one 2 um finger at five area and perimeter pairs
+  from 0 to 1.4 V of reverse bias, and one switch finger at VDS = 0 (on, off,
+  and with its gate swept) from 0 to 1.7 V. The runs cover the eleven
+  corners and the crossings (R and C high at ff, low at ss, ff 85 C at
+  1.62 V), each loading the kit files by path as signoff does.
+
+The kit counts a junction's perimeter past the gate edge only, so the
+table devices' inner-finger junction (0.28 um2, 0.28 um) is its area part
+alone, and a finger inside a drawn row (0.28 um2, 2.28 um) adds 0.01 fF on
+the drain to it. The source side adds 0.1 fF per finger, and Mc's source
+on x and Mp's on sp carry their whole junction, because the tables have
+the body on the source. The feedback segment moves with the MOS corner and
+the temperature as well as with the R corner: 2 um is 2803 ohm at ss -40 C,
+2953 at tt 27 C and 3126 at ff 85 C.
+
+The operating point (core current, x, sp, vcas and rf_out) comes from the
+bias run of blocks/lna/bias.tcl when the report has it, and otherwise from
+the tables (rf_out at Mn's VGS) and fixed levels. The core runs 3 % below
+current_ma, and that alone moves Re{Zin} by about 0.6 ohm. The pass gate
+to vcas is near its threshold at cold corners, so its conductance is
+interpolated on a logarithmic scale.
+
+The crossings take the bias point of their corner, with sp moved by the
+change of supply. The device tables are at 1.8 V, and at a fixed current
+density and terminal voltages they do not depend on the supply, so at
+1.62 V only sp, the switch levels and the passives change. The model does
+not see Mp or the header leave saturation at 1.62 V.
+
+Model against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/tclsh/lna_sizing.tcl runs ``signoff sim build/model/lna_model.toml
+ac --schematic`` and ``noise`` on views/spice/lna.spice, runs the bias at
+every corner, and holds the model of blocks/lna/lna.sizing (junctions drawn,
+no gate resistance, no allowance) to it. Each row fails on a difference past
+0.5 dB of gain, 0.15 dB of NF or 1.5 dB of S11, or on a different worst
+corner. The run of 2026-12-23 on the committed point gave:
+
+=======  =================  ===================  ===============
+Corner   Gain (dB) mod/sch  S11 (dB) mod/sch     NF (dB) mod/sch
+=======  =================  ===================  ===============
+tt       20.02 / 20.14      -22.48 / -26.65      2.98 / 3.00
+tt_cold  20.04 / 20.17      -19.34 / -21.85      2.27 / 2.30
+tt_hot   20.02 / 20.13      -27.09 / -27.59      3.59 / 3.59
+ss_cold  20.41 / 20.51      -15.56 / -17.11      2.33 / 2.36
+ss_hot   20.28 / 20.37      -20.49 / -23.37      3.67 / 3.67
+ff_cold  19.54 / 19.70      -24.92 / -28.13      2.26 / 2.30
+ff_hot   19.57 / 19.68      -25.94 / -21.38      3.58 / 3.58
+sf_cold  19.96 / 20.12      -19.30 / -21.46      2.27 / 2.29
+sf_hot   19.96 / 20.10      -26.51 / -31.79      3.57 / 3.56
+fs_cold  20.11 / 20.21      -19.30 / -22.30      2.29 / 2.33
+fs_hot   20.07 / 20.13      -26.47 / -24.83      3.62 / 3.62
+=======  =================  ===================  ===============
+
+NF agrees within 0.04 dB and gain within 0.16 dB at every corner, and the
+worst NF (ss_hot) and S11 (ss_cold) corners are the same in both. The worst
+gain corner is not: the schematic's ff_hot and ff_cold are 0.02 dB apart,
+and the model puts ff_cold lowest. S11 is past 1.5 dB at ten corners. With
+1 pF on every cascode gate the match is deep everywhere (the schematic's
+worst is -17.1 dB), where 1.5 dB is under 1 ohm of Zin. On the earlier
+point without that capacitor (the schematic of commit 9167ed8) the same
+test put the model within 0.51 dB of gain and past 1.5 dB of S11 at four
+corners, with all three worst corners the same. Both rows are listed in
+tests/misses. Held by their two-port admittances at tt, the model's forward
+transadmittance is about 2 % above the schematic's and its input
+conductance 0.6 mS higher, which puts Re{Zin} about 2 ohm low.
+
+With the wiring allowance and the array couplings the model's worst rows
+on the committed point (build/lna/sizing_report.txt of 2026-12-23) are
+S11 -16.16 dB at ff_hot, NF 4.01 dB at ss_hot and gain 18.67 dB at ff_hot,
+and at the crossings S11 -14.37 dB at ff 85 C with R and C high and NF
+4.25 dB at ss 85 C with R and C low. The allowance run gives -14.46, 4.00
+and 18.71 dB at the same corners, and -12.82 and 4.25 dB at the same
+crossings, so the model is close on NF and gain and optimistic on S11.
+
+Mc's gate
+~~~~~~~~~
+
+The cascode's gate is fed through a 2 x 0.15 um pass gate of about 4 kohm
+at tt, so without a capacitor of its own Mc's gate is not at AC ground at
+915 MHz. In the schematic of the landed point (049a82d) a 100 pF capacitor
+on each gc raised the gain at tt from 18.41 to 19.65 dB and moved S11 from
+-14.84 to -23.42 dB. The committed point has 1 pF (4 MiM units) on each
+unit's gc, which in the allowance runs of 2026-12-23 took the worst S11 from
+-11.81 to -15.90 dB and the worst NF from 4.08 to 3.89 dB at the corners,
+with the other sizes unchanged. At 4 kohm it charges in about 4 ns.
 
 The chosen point
 ----------------
 
-``make sizing`` (blocks/lna/sizing.tcl run of 2026-12-22) chose, per unit of
-weight 1:
+The point of 2026-12-22 met every row on the schematic as it then stood,
+but with the junctions, the LG switches, the wiring allowance and the array
+couplings it missed S11, NF and gain at the corners and S11 and NF at the
+crossings (design review R22 and R28). We re-centred it on the schematic
+itself, because the allowance run measures those rows directly. Each trial
+was lna.sizing with a few keys changed, written by ``tclsh
+blocks/lna/schematic.tcl --sizing TRIAL --allowance FILE`` and run through
+``signoff sim`` of blocks/lna/allowance.toml at the eleven corners and the
+five crossings, on 2026-12-23. Each row below keeps the changes of the rows
+above it. The first three rows used the l = 0.15 um pfet row as a stand-in
+for the header row's couplings, which the later rows take from its own
+extraction (it moved S11 by 0.03 dB).
+
+============================================  =======  =====  =====  =====  =======  =====  ========
+Change                                        S11      NF     Gain   Idd    S11      NF     LG1 step
+                                              corners  corn.  corn.  (mA)   cross.   cross. least
+============================================  =======  =====  =====  =====  =======  =====  ========
+landed point (LG switch 64 nfet + 16 pfet)    -8.36    4.68   15.93  3.339  -7.78    5.00   5.71
+LG switch one nfet of 32 fingers              -8.52    4.51   16.59  3.339  -7.75    4.84   5.27
+Cb 24 units per weight, Mp 32, Mc 40,         -10.78   4.20   17.78  3.339  -9.64    4.44   5.23
+Cin 20 pF
+7 RF segments, 3.52 mA                        -13.72   4.20   17.42  3.660  -12.09   4.47   4.99
+RF back to 6 segments                         -11.43   4.05   18.11  3.660  -10.17   4.29   5.07
+Mc 32                                         -11.81   4.08   18.26  3.660  -10.52   4.33   5.09
+LG switch 24 fingers                          -11.99   4.06   18.35  3.660  -10.63   4.30   4.80
+header at l = 1 um                            -11.86   4.08   18.29  3.604  -10.54   4.34   4.82
+LG banks of 8 and 10 segments                 -11.81   4.08   18.29  3.604  -10.49   4.33   5.21
+1 pF on each cascode gate                     -15.90   3.89   19.16  3.604  -13.71   4.14   5.45
+LG switch 56 fingers (committed)              -14.46   4.00   18.71  3.604  -12.82   4.25   6.51
+============================================  =======  =====  =====  =====  =======  =====  ========
+
+S11 and NF are the worst over the eleven corners and over the crossings,
+gain the least over the corners. The margins are S11 -11 dB, NF 4.2 dB, gain
+16 dB and 3.7 mA at the corners, and S11 -10.3 dB and NF 4.4 dB at the
+crossings. The main steps were these:
+
+- The off LG switch is the largest load that the landed model left out. One
+  nfet does the switching at about 0.8 V, where the pfet beside it was
+  mostly capacitance.
+- More Cb, fewer Mp and Mc fingers and a larger Cin each took a little off
+  S11 and NF, and 10 % more
+  current bought NF at 0.32 mA of supply.
+- The header at l = 1 um doubles the gate area of its replica copy, which
+  took the largest deviation of the HG current over 30 mismatch samples at
+  tt from 5.25 to 3.99 % of the mean (30 fixed-seed samples, same runs),
+  against the 5 % asked of it.
+- 1 pF on each cascode gate puts Mc's gate at AC ground (see Mc's gate),
+  which gave back 4 dB of S11 and 0.2 dB of NF, and with that room the LG
+  switch grew to 56 fingers, so the LG steps meet their stretch rows at every
+  corner and the switch is under 10 % of either bank.
+
+The committed point, per unit of weight 1:
 
 =====================  ==================================================
 Part                   Size
 =====================  ==================================================
-Mn, Mc                 56 fingers of 2 x 0.15 um (224 in the core)
-Mp                     48 fingers of 2 x 0.15 um (192 in the core)
-Sh                     96 fingers of 2 x 0.5 um, replica ratio 64
+Mn                     56 fingers of 2 x 0.15 um (224 in the core)
+Mc                     32 fingers of 2 x 0.15 um (128 in the core)
+Mp                     32 fingers of 2 x 0.15 um (128 in the core)
+Sh                     96 fingers of 2 x 1 um, replica ratio 64
 RF_HG                  6 parallel segments of 2 um (492 ohm at tt)
-RF_LG1, RF_LG2         6 and 7 more segments of 2 um
-RB                     one 4 um segment per slice
-Cin, Cp, Cb            15 pF; 1.25 and 2 pF per unit
+RF_LG1, RF_LG2         8 and 10 more segments of 2 um
+LG switches            one nfet of 56 fingers of 2 x 0.15 um each
+RB                     one 4 um segment per unit
+Cin, Cp, Cb, Mc's gate 20 pF; 1.25, 6 and 1 pF per unit
+Current                3.52 mA in the core (55 uA in the replica)
 =====================  ==================================================
 
-blocks/lna/lna.sizing holds these as a Tcl dict, per slice, with the bias
-sizes of the scheme below. Every figure of this section comes from the
-report of that run (build/lna/sizing_report.txt), which is the nodal model
-unless ngspice is named.
+blocks/lna/sizing.tcl holds this point and writes blocks/lna/lna.sizing from
+it, with the bias sizes of the scheme below. Its sweep is kept for the
+model's own pick, reported with ``--sweep FILE``. From its fixed base (the
+landed Cb, Cin, header and LG switch) the model picks Mn = Mc 48, Mp 32 and
+three RF segments of 0.5 um, which misses S11 and NF with the allowance,
+because the levers that moved the point are not swept.
 
-All four criteria of section 2.4.2 hold at this point:
+The figures below come from the report of ``make sizing`` of 2026-12-23
+(build/lna/sizing_report.txt), the nodal model, unless ngspice is named.
+All four criteria of section 2.4.2 hold:
 
 #. Mn and Mp are at the least length, 0.15 um.
-#. omega Cgd Re{ZL} is 0.015. Mn's load is Mc's source and Mp's Cgd is
-   almost zero in the model, so the Miller term that would move Im{Zin}
-   away from Im{Zopt*} is small. Note that gm Re{ZL} is not small for Mp,
-   whose load is rf_out: the feedback stage needs that load for its gain.
-#. Re{Zopt} of the core devices is 39.8 ohm at tt (37.7 at ss 85 C), inside
-   the band of 25 to 100 ohm that we set around the 50 ohm source. Widening
-   the devices at fixed current is what brings it there (criterion 3). Zopt
-   keeps a reactance of +j184 ohm, which no inductorless input can supply.
-#. The feedback matches Re{Zin} (worst S11 -16.7 dB at ss -40 C), and RF is
-   not noiseless: its share of F - 1 at ss 85 C is 0.26, inside the plan's
-   budget of 0.60.
+#. omega Cgd Re{ZL} is 0.017.
+#. Re{Zopt} of the core devices is 47.4 ohm at tt (44.8 at ss 85 C), inside
+   the band of 25 to 100 ohm that we set around the 50 ohm source. Zopt
+   keeps a reactance of +j213 ohm, which no inductorless input can supply.
+#. The feedback matches Re{Zin} (S11 -15.1 dB at the model's worst corner),
+   and RF's share of F - 1 at ss 85 C is 0.248, inside the plan's 0.60.
 
-The figures at the eleven corners, HG:
+F - 1 at ss 85 C without the allowance (source at 290 K) is 1.350 (3.71 dB),
+in shares: Mn 0.732, RF 0.248, Mp 0.244, RB 0.065, gate resistance 0.037,
+Mc 0.012, RF_LG 0.007, Sh 0.005 and the switches 0.001.
 
-=======  =========  ========  =======
-Corner   Gain (dB)  S11 (dB)  NF (dB)
-=======  =========  ========  =======
-tt       19.99      -23.66    3.21
-tt_cold  20.17      -20.72    2.47
-tt_hot   19.81      -25.08    3.87
-ss_cold  20.78      -16.69    2.48
-ss_hot   20.37      -20.78    3.88
-ff_cold  19.45      -29.27    2.49
-ff_hot   19.06      -23.59    3.92
-sf_cold  20.13      -20.56    2.46
-sf_hot   19.79      -27.22    3.85
-fs_cold  20.21      -20.74    2.48
-fs_hot   19.83      -22.75    3.89
-=======  =========  ========  =======
+Extraction allowance (design review R14): the model's worst gain without the
+wiring allowance is 19.60 dB, 4.60 dB above the 15 dB that keeps 1 dB for
+extraction, and its worst NF 3.71 dB, 0.49 dB under the 4.2 dB that keeps
+0.3 dB. The wiring allowance of the layout plan is now held in the schematic
+itself (doc/lna.rst), where NF at ss 85 C is 4.00 dB.
 
-F - 1 at ss 85 C (source at 290 K) is 1.446 (3.88 dB), in shares: Mn 0.742,
-Mp 0.298, RF 0.261, RB 0.052, Sh 0.042, gate resistance 0.036 and Mc 0.014.
-The device share (Mn and Mp, 1.04) is above the plan's budget of 0.85,
-because gamma over alpha is 1.45 and the nfet's flicker noise is 12 % of its
-drain noise at 915 MHz. The RF share is well under its budget, so the total
-stays under the plan's 1.62.
+Gate resistance (R15): 159.2 ohm per finger gives 0.71 ohm for Mn and
+1.24 ohm for Mp and Mc, and the sizing adds 1 ohm of gate feed to Mn and Mp.
+The gate share is 0.037 of F - 1 at ss 85 C, 2.8 % of it.
 
-Extraction allowance (design review R14): the worst gain is 19.06 dB, 4.06 dB
-above the 15 dB that keeps 1 dB for extraction, and the worst NF is 3.92 dB,
-0.28 dB under the 4.2 dB that keeps 0.3 dB. The NF margin is the tight one.
+R and C low against ss (R4): the gain is 19.39 dB at ss -40 C and 19.25 dB at
+ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 3.95 dB.
 
-Gate resistance (R15): 159.2 ohm per finger gives 0.71 ohm for Mn and 0.83
-ohm for Mp, and the sizing adds 1 ohm of gate feed to each, the bound that R15
-sets for the unit-cell arrays as they will be drawn. The gate share is 0.036
-of F - 1 at ss 85 C, 2.5 % of it.
-
-R and C low against ss (R4): the gain is 19.73 dB at ss -40 C and 19.29 dB at
-ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 4.18 dB.
-
-LG steps (R6): with 6 extra segments in LG1 and 7 in LG2 the steps below HG
-are 7.25 and 12.34 dB at tt, and 6.62 to 7.76 dB and 11.19 to 13.29 dB over
-the corners. The model leaves out the on-resistance of the LG switches.
+LG steps (R6): with 8 extra segments in LG1 and 10 in LG2 the model gives
+steps of 8.28 and 14.14 dB at tt, and 6.86 to 8.75 dB and 11.67 to 15.12 dB
+over the corners, against the schematic's 6.92 to 8.91 and 11.69 to 15.22 dB.
 
 Equations against ngspice
 -------------------------
@@ -350,28 +517,29 @@ Fault predictions
 -----------------
 
 The sizing runs both faults of the specification on the nodal model at every
-corner (design review R5):
+corner (design review R5), in the report of 2026-12-23:
 
-- RF halved (the RF_HG segment count doubled): the gain falls to 14.38 dB at
+- RF halved (the RF_HG segment count doubled): the gain falls to 15.01 dB at
   ff 85 C and stays above the 14 dB row at every corner, so spec:gain does
-  not catch it on the schematic. S11 rises to -9.06 dB at ss -40 C and NF to
-  4.87 dB, so those rows would. The architecture expected the same.
-- Input fingers halved (Mn and Mp, with the slice current halved through the
-  replica ratio): NF rises to 5.48 dB at ff 85 C, so spec:nf catches it, while
-  S11 stays at -11.83 dB or better, so spec:s11 does not.
-
-These are predictions of the model. The fault entries and their verdicts come
-with the ac and noise benches.
+  not catch it on the schematic. S11 rises to -8.56 dB at ss -40 C and NF to
+  4.62 dB at ss 85 C, so those rows would. The schematic gave 15.05 dB,
+  -9.25 dB and 4.59 dB (doc/lna.rst, Faults).
+- Input fingers halved (Mn and Mp, with the replica ratio halved so that the
+  header keeps the slice current): NF rises to 4.34 dB at ss 85 C and S11
+  stays at -17.02 dB or better, so neither row catches it on the schematic,
+  which gave 4.31 dB and -17.57 dB.
 
 Supply current
 --------------
 
 The report runs ``rfc::lna_bias_currents`` (blocks/lna/bias.tcl, ngspice
-``.op`` of the HG core and its bias at each corner) on the chosen sizes. The
-total (vdd plus the 20 uA into ibias) is 3.264 to 3.353 mA, worst at ff 85 C,
-0.647 mA below the 4 mA limit. The core carries 3.113 to 3.198 mA, within
-0.6 % of 64 times the replica, the replica 49 to 50 uA, the pb generator 57
-to 59 uA and the vcas stack 25 uA.
+``.op`` of the HG core and its bias at each corner) on the chosen sizes. In
+the report of 2026-12-23 the total (vdd plus the 20 uA into ibias) is 3.510
+to 3.620 mA, worst at ff 85 C, 0.380 mA below the 4 mA limit and 0.08 mA
+under the 3.7 mA margin. The core carries 3.352 to 3.459 mA, 0.6 to 1.4 %
+under 64 times the replica, the replica 53 to 54 uA, the pb generator 57 to
+59 uA and the vcas stack 27 to 28 uA. The schematic's op bench gives
+3.479 to 3.604 mA.
 
 Bias scheme
 -----------
@@ -616,4 +784,5 @@ tables, three for the resistor and MiM corners and two for the input unit in
 added the sizing), with another ngspice job sharing the machine. The table
 runs took 43 s of it. One table run takes 5 to 7 s on one core, and one
 noise-parameter run about 4 s, most of it spent reading the models.
-``make sizing`` takes about 45 s, most of it the sweep in Tcl.
+``make sizing`` takes about 20 s on the committed point (2026-12-23), most of
+it the bias runs, and ``--sweep`` took 64 s on the same day.

@@ -7,12 +7,16 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 scratch=$root/build/couplings
 out=$root/blocks/lna/array_couplings.txt
 config=build/couplings/couplings.toml
-header_params="device pfet_01v8 w 2 l 0.5 fingers 8 multiplier 1 dummies 1 ring nwell"
+# the header row takes its length from the sizing, so the table follows sh_l
+sizing=$root/blocks/lna/lna.sizing
+header_l=$(awk '$1 == "sh_l" && NF == 2 { print $2 }' "$sizing" 2>/dev/null)
+[[ $header_l =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "couplings: no sh_l in $sizing" >&2; exit 1; }
+header_params="device pfet_01v8 w 2 l $header_l fingers 8 multiplier 1 dummies 1 ring nwell"
 fingers_per_row=8
 
 # ROLES
-roles=(nfet_l0p15 pfet_l0p15 pfet_l0p5)
-declare -A cell=([nfet_l0p15]=lna_unit_nfet [pfet_l0p15]=lna_unit_pfet [pfet_l0p5]=lna_unit_header)
+roles=(nfet_l0p15 pfet_l0p15 header)
+declare -A cell=([nfet_l0p15]=lna_unit_nfet [pfet_l0p15]=lna_unit_pfet [header]=lna_unit_header)
 
 die() {
     echo "couplings: $*" >&2
@@ -102,13 +106,13 @@ RFC_OUT=$scratch RFC_CELLS="${cell[nfet_l0p15]} ${cell[pfet_l0p15]}" magic_run "
 cat >"$scratch/header.tcl" <<EOF
 source [file join {$root} lib rfcells.tcl]
 if {[catch {
-    set info [rfc::mos_array ${cell[pfet_l0p5]} {$header_params}]
-    rfc::write_views ${cell[pfet_l0p5]} \$info {$scratch}
+    set info [rfc::mos_array ${cell[header]} {$header_params}]
+    rfc::write_views ${cell[header]} \$info {$scratch}
 } message]} {
     puts stderr "header: \$message"
     exit 1
 }
-puts "build: ${cell[pfet_l0p5]}"
+puts "build: ${cell[header]}"
 exit 0
 EOF
 magic_run "$scratch/header.tcl" || die "header row build failed, see $scratch/magic.log"
@@ -122,12 +126,12 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["${cell[nfet_l0p15]}", "${cell[pfet_l0p15]}", "${cell[pfet_l0p5]}"]
+cells = ["${cell[nfet_l0p15]}", "${cell[pfet_l0p15]}", "${cell[header]}"]
 layout = "build/couplings/gds/{cell}.gds"
 schematic = "build/couplings/spice/{cell}.spice"
 parasitics = "c"
 EOF
-command_line="signoff extract $config ${cell[nfet_l0p15]} ${cell[pfet_l0p15]} ${cell[pfet_l0p5]}"
+command_line="signoff extract $config ${cell[nfet_l0p15]} ${cell[pfet_l0p15]} ${cell[header]}"
 for role in "${roles[@]}"; do
     rm -f "$root/build/extracted/${cell[$role]}.spice"
 done
@@ -148,7 +152,7 @@ done
     echo "#"
     echo "# nfet_l0p15  lna_unit_nfet    nfet_01v8 l 0.15, ring ptap (Mn, Mc and the LG switch rows)"
     echo "# pfet_l0p15  lna_unit_pfet    pfet_01v8 l 0.15, ring nwell (Mp rows)"
-    echo "# pfet_l0p5   lna_unit_header  pfet_01v8 l 0.5, ring nwell (header Sh rows)"
+    echo "# header      lna_unit_header  pfet_01v8 l $header_l (sh_l of blocks/lna/lna.sizing), ring nwell (Sh rows)"
     echo "#"
     echo "# Terminals are the array's ports d g s b. sub is the p-substrate under an nwell row, which"
     echo "# Magic leaves untied (untied_substrate) and which is vss in the LNA."

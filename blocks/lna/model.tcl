@@ -80,9 +80,11 @@ proc rfc::lna::solve {matrix vector} {
 }
 
 # NETWORK
-# Elements: {y A B value} admittance between nodes, {g OUT IN CP CN value} a current
-# value * (v(CP) - v(CN)) from OUT into IN through the element (it leaves node OUT),
-# {noise A B psd name} a noise current between A and B. Node 0 is AC ground.
+# Elements: {r|c|y A B value} a resistor, capacitor or admittance between nodes, {g OUT
+# IN CP CN value} a current value * (v(CP) - v(CN)) from OUT into IN through the element
+# (it leaves node OUT), {t OUT IN CP CN value} the same with j omega value, a
+# transcapacitance, and {noise A B psd name} a noise current between A and B. Node 0 is
+# AC ground.
 proc rfc::lna::stamp {nodes elements omega} {
     set n [llength $nodes]
     set index [dict create 0 -1]
@@ -110,15 +112,17 @@ proc rfc::lna::stamp {nodes elements omega} {
                     lset matrix $ib $ia [csub [lindex $matrix $ib $ia] $y]
                 }
             }
-            g {
+            g - t {
                 lassign $element kind out in cp cn value
+                set y [expr {$kind eq "g" ? [list $value 0] : [list 0 [expr {$omega * $value}]]}]
                 foreach {node sign} [list $out 1 $in -1] {
                     set row [dict get $index $node]
                     if {$row < 0} continue
                     foreach {control csign} [list $cp 1 $cn -1] {
                         set column [dict get $index $control]
                         if {$column < 0} continue
-                        lset matrix $row $column [cadd [lindex $matrix $row $column] [list [expr {$sign * $csign * $value}] 0]]
+                        set part [list [expr {$sign * $csign * [lindex $y 0]}] [expr {$sign * $csign * [lindex $y 1]}]]
+                        lset matrix $row $column [cadd [lindex $matrix $row $column] $part]
                     }
                 }
             }

@@ -7,7 +7,7 @@ namespace eval rfc::lna_schematic {
     variable inputs {rf_in ibias bias_en slice_en[2] slice_en[1] slice_en[0] lg[1] lg[0]}
 
     # keys of lna.sizing: per slice, whole counts, and plain numbers
-    variable slice_keys {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf}
+    variable slice_keys {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf gc_pf}
     variable whole_keys {
         rf_hg_segments rf_lg1_segments rf_lg2_segments replica_ratio
         mirror_fingers pb_fingers cas_fingers cas_source_fingers lg_nfet_fingers
@@ -258,7 +258,7 @@ proc rfc::lna_schematic::netlist {sizing {variant plain}} {
     variable vcas_decoupling_pf
     set bias [rfc::lna_bias_check [bias_sizing $sizing]]
     set unit_slices [units [dict get $sizing slices]]
-    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf} {
+    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf gc_pf} {
         set unit($key) [unit_value $sizing $key]
     }
     set bank_switch [dict create nfet [list 2 0.15 [dict get $sizing lg_nfet_fingers]] \
@@ -306,6 +306,7 @@ proc rfc::lna_schematic::netlist {sizing {variant plain}} {
         append text [mim xcp$u g pg$u $unit(cp_pf)]
         append text "xrb$u pb pg$u vss sky130_fd_pr__res_high_po_0p35 l=$rb_length_um\n"
         append text [mos xmc$u nfet rf_out gc$u x$u $w $l $unit(mc_fingers)]
+        append text [mim xcgc$u gc$u vss $unit(gc_pf)]
         append text [mos xmn$u nfet x$u $mn_gate $mn_source $w $l $unit(mn_fingers)]
         append text "* header gate on hb or at vdd, cascode gate on vcas or at vss\n"
         append text [pass_gate xhb_pass$u hb hb$u slice_on$slice slice_off$slice $slice_switch]
@@ -389,7 +390,7 @@ proc rfc::lna_schematic::read_couplings {path} {
         }
         dict lappend couplings $cell [list $a $b $ff $fingers]
     }
-    foreach cell {nfet_l0p15 pfet_l0p15 pfet_l0p5} {
+    foreach cell {nfet_l0p15 pfet_l0p15 header} {
         if {![dict exists $couplings $cell]} {
             error "schematic: $path has no coupling of $cell"
         }
@@ -471,7 +472,7 @@ proc rfc::lna_schematic::allowance {sizing couplings} {
         append text [coupling_lines mn$u $couplings nfet_l0p15 [dict create d x$u g gn s sn$u b vss] $unit(mn_fingers)]
         append text [coupling_lines mc$u $couplings nfet_l0p15 [dict create d rf_out g gc$u s x$u b vss] $unit(mc_fingers)]
         append text [coupling_lines mp$u $couplings pfet_l0p15 [dict create d rf_out g pg$u s sp$u b vdd] $unit(mp_fingers)]
-        append text [coupling_lines sh$u $couplings pfet_l0p5 [dict create d sp$u g hb$u s vdd b vdd] $unit(sh_fingers)]
+        append text [coupling_lines sh$u $couplings header [dict create d sp$u g hb$u s vdd b vdd] $unit(sh_fingers)]
     }
     dict for {bank entry} $banks {
         append text [coupling_lines $bank $couplings nfet_l0p15 \
