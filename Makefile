@@ -6,7 +6,7 @@ CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_
 
 LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance clean
+.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance couplings clean
 
 all: build/.views build/.lna gds
 
@@ -79,6 +79,10 @@ signoff: all
 # the LNA's DC state after a long power-down, where the wake bench starts
 lna-state:
 	tclsh blocks/lna/pd_state.tcl
+
+# the couplings inside the LNA's MOS rows, from signoff extract, for the allowance
+couplings: build/.views
+	bash blocks/lna/couplings.sh
 
 # the schematic with the wiring allowance at the corners and crossings, against its margins
 allowance:

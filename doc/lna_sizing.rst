@@ -452,9 +452,11 @@ Current                3.52 mA in the core (55 uA in the replica)
 blocks/lna/sizing.tcl holds this point and writes blocks/lna/lna.sizing from
 it, with the bias sizes of the scheme below. Its sweep is kept for the
 model's own pick, reported with ``--sweep FILE``. From its fixed base (the
-landed Cb, Cin, header and LG switch) the model picks Mn = Mc 48, Mp 32 and
-three RF segments of 0.5 um, which misses S11 and NF with the allowance,
-because the levers that moved the point are not swept.
+landed Cb, Cin, header and LG switch, with one MiM unit on each cascode
+gate) the model picked Mn = Mc 56, Mp 48 and five RF segments of 2 um in the
+run of 2026-12-23, which with the allowance misses S11 (-9.69 dB at ff_hot)
+and NF (4.51 dB at ss_hot), because the levers that moved the point are not
+swept.
 
 The figures below come from the report of ``make sizing`` of 2026-12-23
 (build/lna/sizing_report.txt), the nodal model, unless ngspice is named.

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Writes blocks/lna/array_couplings.txt from signoff extract of the LNA's MOS rows.
-# Usage: blocks/lna/couplings.sh [--out FILE]
-#        blocks/lna/couplings.sh --parse ROLE=EXTRACTED.spice ...
+# SET-UP
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 scratch=$root/build/couplings

@@ -385,7 +385,12 @@ proc rfc::lna_schematic::read_couplings {path} {
             error "schematic: $path line $line_number is not 'cell a b fF fingers': $line"
         }
         lassign $line cell a b ff fingers
-        if {$a ni {d g s b sub} || $b ni {d g s b sub} || ![positive $ff] || ![whole $fingers]} {
+        foreach terminal [list $a $b] {
+            if {$terminal ni {d g s b sub}} {
+                error "schematic: $path line $line_number has an unknown terminal $terminal: $line"
+            }
+        }
+        if {![positive $ff] || ![whole $fingers]} {
             error "schematic: $path line $line_number is garbled: $line"
         }
         dict lappend couplings $cell [list $a $b $ff $fingers]

@@ -45,6 +45,7 @@ foreach file {rules draw params mos} {
     source [file join $rfc::lna::root lib $file.tcl]
 }
 source [file join $rfc::lna::here bias.tcl]
+source [file join $rfc::lna::here schematic.tcl]
 
 # INPUTS
 proc rfc::lna::check_point {point} {
@@ -343,7 +344,7 @@ proc rfc::lna::circuit {directory point corner_name corner mode {options {}}} {
 
     # ARRAY COUPLINGS
     if {$couplings ne ""} {
-        set table [read_couplings $couplings]
+        set table [rfc::lna_schematic::read_couplings $couplings]
         set roles [list \
             [list nfet_l0p15 [expr {$mn_fingers_unit * $on}] {d x g gn s 0 b 0}] \
             [list nfet_l0p15 [expr {$mc_fingers_unit * $on}] {d o g gci s x b 0}] \
@@ -512,79 +513,22 @@ proc rfc::lna::switch_elements {passives type state volt fingers d s gate therma
     return [lsearch -all -inline -not -regexp $out {^c (\S+) \1 }]
 }
 
-# ARRAY COUPLINGS
-# role cell -> {{a b ff fingers_per_row} ...} from blocks/lna/array_couplings.txt
-proc rfc::lna::read_couplings {path} {
-    if {![file readable $path]} {
-        error "sizing: no array couplings $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set table [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} continue
-        if {[llength $line] != 5} {
-            error "sizing: $path line $number is not 'cell a b ff fingers': $line"
-        }
-        lassign $line cell a b ff fingers
-        if {![string is double -strict $ff] || $ff < 0 || ![string is integer -strict $fingers] || $fingers < 1} {
-            error "sizing: $path line $number is garbled: $line"
-        }
-        foreach terminal [list $a $b] {
-            if {$terminal ni {d g s b sub}} {
-                error "sizing: $path line $number has an unknown terminal $terminal"
-            }
-        }
-        dict lappend table $cell [list $a $b $ff $fingers]
-    }
-    if {[dict size $table] == 0} {
-        error "sizing: $path holds no couplings"
-    }
-    return $table
-}
-
 # SIZING FILE TO POINT
 # the model's point, per unit of weight 1, from a sizing file as blocks/lna/schematic.tcl
 # reads it; keys the file does not hold come from BASE
 proc rfc::lna::point_of_sizing {path base} {
-    if {![file readable $path]} {
-        error "sizing: no sizing file $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set sizing [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} continue
-        if {[catch {llength $line} count] || $count != 2} {
-            error "sizing: $path has a line that is not 'key value': $line"
-        }
-        dict set sizing {*}$line
-    }
+    set sizing [rfc::lna_schematic::read_sizing $path]
     set point $base
-    set weight [lindex [dict get $sizing slices] 0]
     foreach {name key} {mn_fingers mn_fingers_unit mp_fingers mp_fingers_unit mc_fingers mc_fingers_unit
             sh_fingers header_fingers_unit cp_pf cp_pf_unit cb_pf cb_pf_unit gc_pf gc_pf_unit} {
-        if {![dict exists $sizing $name]} {
-            error "sizing: $path has no key $name"
-        }
-        set value [expr {[lindex [dict get $sizing $name] 0] / double($weight)}]
-        dict set point $key [expr {[string match *_fingers $name] ? int(round($value)) : [format %g $value]}]
+        set value [rfc::lna_schematic::unit_value $sizing $name]
+        dict set point $key [expr {[string match *_fingers $name] ? $value : [format %g $value]}]
     }
     foreach {name key} {current_ma current_ma w w l l lp lp sh_l header_l rf_length_um rf_length_um
             rf_hg_segments rf_segments rf_lg1_segments lg1_segments rf_lg2_segments lg2_segments
             rb_length_um rb_length_um cin_pf cin_pf replica_ratio replica_ratio
             lg_nfet_fingers lg_nfet_fingers lg_pfet_fingers lg_pfet_fingers} {
-        if {[dict exists $sizing $name]} {
-            dict set point $key [dict get $sizing $name]
-        } elseif {$name ni {lg_nfet_fingers lg_pfet_fingers}} {
-            error "sizing: $path has no key $name"
-        }
+        dict set point $key [dict get $sizing $name]
     }
     check_point $point
     return $point

@@ -24,6 +24,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make lna` | writes the LNA's SPICE view, xschem symbol and viewing schematic (views/spice/lna.spice, views/sym/lna.sym, blocks/lna/lna.sch) from blocks/lna/lna.sizing |
 | `make sizing` | reruns the LNA sizing (blocks/lna/sizing.tcl): blocks/lna/lna.sizing from the point it holds, and the nodal model's report on it in build/lna/sizing_report.txt; `tclsh blocks/lna/sizing.tcl --sweep FILE` reports the model's own pick instead and writes no sizing |
 | `make lna-state` | the LNA's DC state after a long power-down (benches/lna_pd_state.ic), where the wake bench starts |
+| `make couplings` | extracts one 8-finger row of each LNA array kind with `signoff extract` and writes the couplings inside it to blocks/lna/array_couplings.txt, which the allowance wrapper scales by each device's rows |
 | `make allowance` | the ac, noise and op benches on the LNA schematic with the wiring allowance (build/lna/lna_allowance.spice) at the eleven corners and the crossings, and the HG current over 30 mismatch samples at tt, held to the schematic's margins in build/lna/allowance.txt (a missed margin fails the run only with `tclsh blocks/lna/allowance.tcl --strict`) |
 | `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) and the passives, junctions and switches per corner and crossing, in build/charact/ |
 | `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
