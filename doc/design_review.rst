@@ -325,7 +325,7 @@ R35 was found while the sizing was re-centred against them.
        3.7 mA at the eleven corners. The nodal model gains the junctions, the
        LG switches in every mode and the allowance.
      - ``make allowance`` (tests/sh/lna_allowance.sh runs it with --strict):
-       S11 -14.46 dB at ff_hot, NF 4.00 dB at ss_hot, gain 18.71 dB at
+       S11 -14.24 dB at ff_hot, NF 4.02 dB at ss_hot, gain 18.75 dB at
        ff_hot, 3.604 mA at ff_hot, in the run of 2026-12-23. The
        model-against-schematic comparison is in tests/tclsh/lna_sizing.tcl
        (doc/lna_sizing.rst).
@@ -364,10 +364,10 @@ R35 was found while the sizing was re-centred against them.
      - The sizing is judged at the crossings as well as the corners, to S11
        -10.3 dB, NF 4.4 dB and gain 15 dB. The re-centred point has Cb of
        24 units per weight, Mp and Mc of 32 fingers per unit, Cin of 20 pF,
-       1 pF on each cascode gate, one nfet LG switch of 56 fingers, the
-       header at l = 1 um and 3.52 mA.
-     - ``make allowance`` at the crossings of 2026-12-23: S11 -12.82 dB at
-       ff_hot_rc_high, NF 4.25 dB at ss_hot_rc_low, gain 18.46 dB at
+       a cascode-gate switch of 16 fingers with 4 pF on vcas, one nfet LG
+       switch of 56 fingers, the header at l = 1 um and 3.52 mA.
+     - ``make allowance`` at the crossings of 2026-12-23: S11 -12.62 dB at
+       ff_hot_rc_high, NF 4.27 dB at ss_hot_rc_low, gain 18.51 dB at
        ff_hot_low_vdd; the crossing table of doc/lna.rst, which keeps the
        landed point's failures beside them.
    * - R29
@@ -391,7 +391,7 @@ R35 was found while the sizing was re-centred against them.
        area, which with mult took the largest deviation from the mean from
        5.25 to 3.99 % in the lever runs.
      - op bench, stretch row idd_mc, and the 30-sample margin of ``make
-       allowance``: 4.16 % at most from the mean in the run of 2026-12-23.
+       allowance``: 3.85 % at most from the mean in the run of 2026-12-23.
 
 Corrected figures
 -----------------

@@ -9,12 +9,12 @@ slices of weights 1, 1 and 2, drawn as four unit slices of weight 1: slice 2
 is two units that share only their enables. Each unit has its own header Sh
 (a long pfet current source, bypassed to vss by Cb at its drain sp), Mp with
 its gate pg AC-coupled to g by Cp and biased from pb through RB, Mc on Mn's
-drain x with 1 pF from its gate gc to vss, Mn, and the switches that turn it
-off. Cp has its top plate on g and its bottom plate on pg, so that the plate
-under it loads pg and not the input. Mc's gate is fed from vcas through a
-pass gate of about 4 kohm, so without a capacitor of its own it is not at AC
-ground at 915 MHz, and the cascode then costs gain and match. Cin (20 pF)
-blocks DC at rf_in. rf_out drives the 100 fF load with no buffer.
+drain x, Mn, and the switches that turn it off. Cp has its top plate on g and
+its bottom plate on pg, so that the plate under it loads pg and not the
+input. Mc's gate gc is fed from vcas (4 pF to vss) through a pass gate of 16
+fingers, because the cascode costs gain and match unless its gate is at AC
+ground at 915 MHz. Cin (20 pF) blocks DC at rf_in. rf_out drives the 100 fF
+load with no buffer.
 
 The sizes come from blocks/lna/lna.sizing, which the sizing study
 (doc/lna_sizing.rst) chose. blocks/lna/schematic.tcl writes the netlist
@@ -182,23 +182,23 @@ on the committed sizing):
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 19.24      -19.59    3.28     3.556     8.00      14.21
-tt_cold            19.35      -21.13    2.54     3.511     7.63      13.34
-tt_hot             19.14      -17.48    3.92     3.590     8.22      14.79
-ss_cold            19.70      -22.73    2.60     3.479     7.19      12.70
-ss_hot             19.38      -20.37    4.00     3.569     8.39      15.10
-ff_cold            18.88      -16.61    2.53     3.530     7.47      13.10
-ff_hot             18.71      -14.46    3.91     3.604     7.97      14.42
-sf_cold            19.32      -20.35    2.52     3.495     7.87      13.69
-sf_hot             19.14      -17.64    3.88     3.581     8.26      14.81
-fs_cold            19.36      -21.70    2.57     3.494     6.51      11.71
-fs_hot             19.12      -17.14    3.96     3.594     8.05      14.56
+tt                 19.30      -19.26    3.31     3.556     8.01      14.23
+tt_cold            19.42      -21.12    2.57     3.511     7.64      13.36
+tt_hot             19.20      -17.13    3.94     3.590     8.23      14.81
+ss_cold            19.78      -24.39    2.63     3.479     7.21      12.73
+ss_hot             19.45      -19.73    4.02     3.569     8.40      15.12
+ff_cold            18.94      -16.44    2.56     3.530     7.48      13.11
+ff_hot             18.75      -14.24    3.93     3.604     7.97      14.43
+sf_cold            19.33      -19.12    2.58     3.495     7.85      13.69
+sf_hot             19.21      -17.15    3.91     3.581     8.27      14.84
+fs_cold            19.42      -21.72    2.59     3.494     6.52      11.72
+fs_hot             19.17      -16.87    3.97     3.594     8.06      14.57
 =================  =========  ========  =======  ========  ========  ========
 
-Every margin of the eleven corners is met: S11 -14.46 dB at ff_hot, NF
-4.00 dB at ss_hot, gain 18.71 dB at ff_hot and 3.604 mA at ff_hot. Over the
-30 mismatch samples at tt the HG current runs from 3.402 to 3.662 mA about a
-mean of 3.550 mA, 4.16 % at most from it.
+Every margin of the eleven corners is met: S11 -14.24 dB at ff_hot, NF
+4.02 dB at ss_hot, gain 18.75 dB at ff_hot and 3.604 mA at ff_hot. Over the
+30 mismatch samples at tt the HG current runs from 3.422 to 3.694 mA about a
+mean of 3.559 mA, 3.85 % at most from it.
 
 Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 (the rows signoff holds the schematic to):
@@ -206,22 +206,22 @@ Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 20.14      -26.65    3.00     3.556     8.49      14.34
-tt_cold            20.17      -21.85    2.30     3.511     8.09      13.45
-tt_hot             20.13      -27.59    3.59     3.590     8.74      14.93
-ss_cold            20.51      -17.11    2.36     3.479     7.62      12.72
-ss_hot             20.38      -23.37    3.67     3.569     8.91      15.22
-ff_cold            19.70      -28.13    2.30     3.530     7.93      13.24
-ff_hot             19.68      -21.38    3.58     3.604     8.47      14.56
-sf_cold            20.12      -21.46    2.29     3.495     8.33      13.82
-sf_hot             20.10      -31.79    3.56     3.581     8.78      14.97
-fs_cold            20.21      -22.30    2.33     3.494     6.92      11.69
-fs_hot             20.13      -24.83    3.62     3.594     8.55      14.66
+tt                 20.19      -27.50    3.01     3.556     8.51      14.35
+tt_cold            20.22      -22.64    2.32     3.511     8.11      13.47
+tt_hot             20.17      -26.02    3.60     3.590     8.75      14.95
+ss_cold            20.57      -17.42    2.38     3.479     7.64      12.75
+ss_hot             20.42      -23.01    3.68     3.569     8.93      15.24
+ff_cold            19.75      -29.44    2.31     3.530     7.94      13.25
+ff_hot             19.72      -20.80    3.60     3.604     8.47      14.57
+sf_cold            20.14      -24.43    2.33     3.495     8.35      13.86
+sf_hot             20.14      -28.59    3.58     3.581     8.79      14.99
+fs_cold            20.25      -22.67    2.34     3.494     6.93      11.70
+fs_hot             20.17      -23.89    3.64     3.594     8.56      14.68
 =================  =========  ========  =======  ========  ========  ========
 
 The power-down current is at most 0.40 uA (ff_hot). The LG current ratios
 are 0.522 and 0.284 at every corner, and the LG steps are least at fs_cold
-(6.92 and 11.69 dB on the schematic, 6.51 and 11.71 dB with the allowance),
+(6.93 and 11.70 dB on the schematic, 6.52 and 11.72 dB with the allowance),
 where the LG switch has its highest on-resistance.
 
 Crossings
@@ -236,19 +236,19 @@ units, Cp top on g) and run through the same allowance flow on 2026-12-23;
 Crossing           Landed                   Re-centred
                    S11 / NF / gain (dB)     S11 / NF / gain (dB)
 =================  =======================  =======================
-ss_cold            -12.05 / 3.15 / 16.93    -22.73 / 2.60 / 19.70
-ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -13.67 / 3.97 / 18.46
-ff_cold_rc_high    -8.86 / 2.87 / 16.68     -14.96 / 2.40 / 19.48
-ff_hot_rc_high     -7.78 / 4.32 / 16.40     -12.82 / 3.73 / 19.25
-ss_cold_rc_low     -13.43 / 3.40 / 16.19    -18.09 / 2.80 / 18.79
-ss_hot_rc_low      -11.05 / 5.00 / 15.88    -26.42 / 4.25 / 18.54
+ss_cold            -12.05 / 3.15 / 16.93    -24.39 / 2.63 / 19.78
+ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -13.47 / 3.99 / 18.51
+ff_cold_rc_high    -8.86 / 2.87 / 16.68     -14.73 / 2.41 / 19.53
+ff_hot_rc_high     -7.78 / 4.32 / 16.40     -12.62 / 3.75 / 19.29
+ss_cold_rc_low     -13.43 / 3.40 / 16.19    -19.19 / 2.83 / 18.88
+ss_hot_rc_low      -11.05 / 5.00 / 15.88    -25.72 / 4.27 / 18.61
 =================  =======================  =======================
 
 The landed point failed S11 at four crossings and NF at two, and at the
 eleven corners it failed S11 (-8.36 dB at ff_hot), NF (4.68 dB at ss_hot)
 and gain (15.93 dB at ff_hot) against the margins. The re-centred point
-meets every crossing margin, with NF at ss_hot_rc_low (4.25 against 4.4 dB)
-the closest and S11 at ff_hot_rc_high (-12.82 against -10.3 dB) next. High
+meets every crossing margin, with NF at ss_hot_rc_low (4.27 against 4.4 dB)
+the closest and S11 at ff_hot_rc_high (-12.62 against -10.3 dB) next. High
 R and C against ff raise RF and cost S11, and low R and C against ss lower
 RF and cost NF, so the two pull against each other across the resistor
 spread. The HG current at the crossings is 3.43 to 3.61 mA.
@@ -265,14 +265,14 @@ eleven corners on the same day.
 ====================  ============  ========================================
 Entry                 Row           Result on the schematic
 ====================  ============  ========================================
-rf_halved             spec:gain     not caught: 15.05 dB at worst (ff_hot);
+rf_halved             spec:gain     not caught: 15.08 dB at worst (ff_hot);
                                     listed as pending
-rf_halved_nf          spec:nf       caught: 4.59 dB at ss_hot, two corners
+rf_halved_nf          spec:nf       caught: 4.60 dB at ss_hot, two corners
                                     above 4.5 dB
 input_fingers_        spec:nf       not caught: 4.31 dB at worst (ss_hot),
-halved_nf                           from 3.67 dB; listed as pending
-input_fingers_        spec:s11      not caught: -17.57 dB at worst (ss_hot)
-halved_s11                          against -17.11 dB; listed as pending
+halved_nf                           from 3.68 dB; listed as pending
+input_fingers_        spec:s11      not caught: -17.22 dB at worst (ss_hot)
+halved_s11                          against -17.42 dB; listed as pending
 ====================  ============  ========================================
 
 The re-centred point has more current and less capacitance on g and rf_out

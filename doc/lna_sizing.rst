@@ -254,7 +254,7 @@ because identical units in parallel share their node voltages. It contains:
 - Mn, Mc and Mp from the device tables, with Mc's and Mp's body effect (gmb)
   and the forward transcapacitance Cdg of each, the header Sh with its gate
   node behind its pass gate, Cb, Cp (top plate on g) and RB per unit;
-- Mc's gate node gc behind its pass gate to vcas (1 pF) and the pull-down,
+- Mc's gate node gc behind its pass gate to vcas (4 pF) and the pull-down,
   and the header's gate behind its pass gate to hb and the pull-up;
 - both LG banks: the RF_LG segments from the bank node to g and the switch
   between the bank node and rf_out, off in HG and on in its own mode;
@@ -332,25 +332,25 @@ corner. The run of 2026-12-23 on the committed point gave:
 =======  =================  ===================  ===============
 Corner   Gain (dB) mod/sch  S11 (dB) mod/sch     NF (dB) mod/sch
 =======  =================  ===================  ===============
-tt       20.02 / 20.14      -22.48 / -26.65      2.98 / 3.00
-tt_cold  20.04 / 20.17      -19.34 / -21.85      2.27 / 2.30
-tt_hot   20.02 / 20.13      -27.09 / -27.59      3.59 / 3.59
-ss_cold  20.41 / 20.51      -15.56 / -17.11      2.33 / 2.36
-ss_hot   20.28 / 20.37      -20.49 / -23.37      3.67 / 3.67
-ff_cold  19.54 / 19.70      -24.92 / -28.13      2.26 / 2.30
-ff_hot   19.57 / 19.68      -25.94 / -21.38      3.58 / 3.58
-sf_cold  19.96 / 20.12      -19.30 / -21.46      2.27 / 2.29
-sf_hot   19.96 / 20.10      -26.51 / -31.79      3.57 / 3.56
-fs_cold  20.11 / 20.21      -19.30 / -22.30      2.29 / 2.33
-fs_hot   20.07 / 20.13      -26.47 / -24.83      3.62 / 3.62
+tt       20.06 / 20.19      -23.09 / -27.50      2.99 / 3.01
+tt_cold  20.08 / 20.22      -20.00 / -22.64      2.29 / 2.32
+tt_hot   20.06 / 20.17      -27.78 / -26.02      3.60 / 3.60
+ss_cold  20.46 / 20.57      -15.88 / -17.42      2.35 / 2.38
+ss_hot   20.33 / 20.42      -20.66 / -23.01      3.69 / 3.68
+ff_cold  19.58 / 19.75      -26.49 / -29.44      2.28 / 2.31
+ff_hot   19.60 / 19.72      -24.92 / -20.80      3.59 / 3.60
+sf_cold  19.97 / 20.14      -21.69 / -24.43      2.31 / 2.33
+sf_hot   20.00 / 20.15      -27.93 / -28.58      3.58 / 3.58
+fs_cold  20.15 / 20.25      -19.62 / -22.67      2.30 / 2.34
+fs_hot   20.11 / 20.17      -25.57 / -23.89      3.63 / 3.64
 =======  =================  ===================  ===============
 
-NF agrees within 0.04 dB and gain within 0.16 dB at every corner, and the
+NF agrees within 0.04 dB and gain within 0.17 dB at every corner, and the
 worst NF (ss_hot) and S11 (ss_cold) corners are the same in both. The worst
-gain corner is not: the schematic's ff_hot and ff_cold are 0.02 dB apart,
+gain corner is not: the schematic's ff_hot and ff_cold are 0.03 dB apart,
 and the model puts ff_cold lowest. S11 is past 1.5 dB at ten corners. With
-1 pF on every cascode gate the match is deep everywhere (the schematic's
-worst is -17.1 dB), where 1.5 dB is under 1 ohm of Zin. On the earlier
+Mc's gate near AC ground the match is deep everywhere (the schematic's
+worst is -17.4 dB), where 1.5 dB is under 1 ohm of Zin. On the earlier
 point without that capacitor (the schematic of commit 9167ed8) the same
 test put the model within 0.51 dB of gain and past 1.5 dB of S11 at four
 corners, with all three worst corners the same. Both rows are listed in
@@ -360,23 +360,37 @@ conductance 0.6 mS higher, which puts Re{Zin} about 2 ohm low.
 
 With the wiring allowance and the array couplings the model's worst rows
 on the committed point (build/lna/sizing_report.txt of 2026-12-23) are
-S11 -16.16 dB at ff_hot, NF 4.01 dB at ss_hot and gain 18.67 dB at ff_hot,
-and at the crossings S11 -14.37 dB at ff 85 C with R and C high and NF
-4.25 dB at ss 85 C with R and C low. The allowance run gives -14.46, 4.00
-and 18.71 dB at the same corners, and -12.82 and 4.25 dB at the same
+S11 -15.91 dB at ff_hot, NF 4.03 dB at ss_hot and gain 18.71 dB at ff_hot,
+and at the crossings S11 -14.07 dB at ff 85 C with R and C high and NF
+4.28 dB at ss 85 C with R and C low. The allowance run gives -14.24, 4.02
+and 18.75 dB at the same corners, and -12.62 and 4.27 dB at the same
 crossings, so the model is close on NF and gain and optimistic on S11.
 
 Mc's gate
 ~~~~~~~~~
 
-The cascode's gate is fed through a 2 x 0.15 um pass gate of about 4 kohm
-at tt, so without a capacitor of its own Mc's gate is not at AC ground at
+The landed cascode gate was fed through a 2 x 0.15 um pass gate of one
+finger each way, about 4 kohm at tt, so Mc's gate was not at AC ground at
 915 MHz. In the schematic of the landed point (049a82d) a 100 pF capacitor
 on each gc raised the gain at tt from 18.41 to 19.65 dB and moved S11 from
--14.84 to -23.42 dB. The committed point has 1 pF (4 MiM units) on each
-unit's gc, which in the allowance runs of 2026-12-23 took the worst S11 from
--11.81 to -15.90 dB and the worst NF from 4.08 to 3.89 dB at the corners,
-with the other sizes unchanged. At 4 kohm it charges in about 4 ns.
+-14.84 to -23.42 dB.
+
+We first drew 1 pF on each unit's gc, which in the allowance runs of
+2026-12-23 took the worst S11 at the corners from -11.81 to -15.90 dB and
+the worst NF from 4.08 to 3.89 dB. It made the wake slower: when the slices
+turn on, the four gc capacitors at vss share their charge with the 1 pF on
+vcas, vcas falls from 1.58 to 0.31 V, and the vcas stack (27 uA) takes
+about 150 ns to restore it. With the LG switch of 56 fingers the wake bench
+on the allowance wrapper (benches/wake.sp) settled at 274 ns at worst.
+
+The committed point widens the pass gate instead, to 16 fingers each way,
+with 4 pF on vcas (16 MiM units, the same MiM as the
+four gc capacitors). Mc's gates then add only their own capacitance to vcas
+at turn-on. With the allowance this gives S11 -14.24 dB and NF 4.02 dB at
+the corners, against -14.46 and 4.00 dB with the gc capacitors, and the wake
+bench settled at 212 ns at worst (16 runs), as it did with no gc capacitor
+and the small pass gate. In the report the switches together are 0.007 of
+F - 1 at ss 85 C.
 
 The chosen point
 ----------------
@@ -408,8 +422,8 @@ Mc 32                                         -11.81   4.08   18.26  3.660  -10.
 LG switch 24 fingers                          -11.99   4.06   18.35  3.660  -10.63   4.30   4.80
 header at l = 1 um                            -11.86   4.08   18.29  3.604  -10.54   4.34   4.82
 LG banks of 8 and 10 segments                 -11.81   4.08   18.29  3.604  -10.49   4.33   5.21
-1 pF on each cascode gate                     -15.90   3.89   19.16  3.604  -13.71   4.14   5.45
-LG switch 56 fingers (committed)              -14.46   4.00   18.71  3.604  -12.82   4.25   6.51
+cascode-gate switch 16 fingers, vcas 4 pF     -15.61   3.92   19.21  3.604  -13.45   4.17   5.46
+LG switch 56 fingers (committed)              -14.24   4.02   18.75  3.604  -12.62   4.27   6.52
 ============================================  =======  =====  =====  =====  =======  =====  ========
 
 S11 and NF are the worst over the eleven corners and over the crossings,
@@ -427,10 +441,11 @@ crossings. The main steps were these:
   took the largest deviation of the HG current over 30 mismatch samples at
   tt from 5.25 to 3.99 % of the mean (30 fixed-seed samples, same runs),
   against the 5 % asked of it.
-- 1 pF on each cascode gate puts Mc's gate at AC ground (see Mc's gate),
-  which gave back 4 dB of S11 and 0.2 dB of NF, and with that room the LG
-  switch grew to 56 fingers, so the LG steps meet their stretch rows at every
-  corner and the switch is under 10 % of either bank.
+- A pass gate of 16 fingers to a vcas of 4 pF puts Mc's gate near AC
+  ground (see Mc's gate), which gave back 3.8 dB of S11 and 0.16 dB of NF,
+  and with that room the LG switch grew to 56 fingers, so the LG steps meet
+  their stretch rows at every corner and the switch is under 10 % of either
+  bank.
 
 The committed point, per unit of weight 1:
 
@@ -445,7 +460,8 @@ RF_HG                  6 parallel segments of 2 um (492 ohm at tt)
 RF_LG1, RF_LG2         8 and 10 more segments of 2 um
 LG switches            one nfet of 56 fingers of 2 x 0.15 um each
 RB                     one 4 um segment per unit
-Cin, Cp, Cb, Mc's gate 20 pF; 1.25, 6 and 1 pF per unit
+Cin, Cp, Cb            20 pF; 1.25 and 6 pF per unit
+Mc's gate              pass gate of 16 + 16 fingers to vcas, 4 pF on vcas
 Current                3.52 mA in the core (55 uA in the replica)
 =====================  ==================================================
 
@@ -463,33 +479,33 @@ The figures below come from the report of ``make sizing`` of 2026-12-23
 All four criteria of section 2.4.2 hold:
 
 #. Mn and Mp are at the least length, 0.15 um.
-#. omega Cgd Re{ZL} is 0.017.
+#. omega Cgd Re{ZL} is 0.018.
 #. Re{Zopt} of the core devices is 47.4 ohm at tt (44.8 at ss 85 C), inside
    the band of 25 to 100 ohm that we set around the 50 ohm source. Zopt
    keeps a reactance of +j213 ohm, which no inductorless input can supply.
-#. The feedback matches Re{Zin} (S11 -15.1 dB at the model's worst corner),
+#. The feedback matches Re{Zin} (S11 -15.3 dB at the model's worst corner),
    and RF's share of F - 1 at ss 85 C is 0.248, inside the plan's 0.60.
 
-F - 1 at ss 85 C without the allowance (source at 290 K) is 1.350 (3.71 dB),
-in shares: Mn 0.732, RF 0.248, Mp 0.244, RB 0.065, gate resistance 0.037,
-Mc 0.012, RF_LG 0.007, Sh 0.005 and the switches 0.001.
+F - 1 at ss 85 C without the allowance (source at 290 K) is 1.357 (3.72 dB),
+in shares: Mn 0.734, RF 0.248, Mp 0.243, RB 0.065, gate resistance 0.037,
+Mc 0.012, RF_LG 0.007, the switches 0.007 and Sh 0.005.
 
 Extraction allowance (design review R14): the model's worst gain without the
-wiring allowance is 19.60 dB, 4.60 dB above the 15 dB that keeps 1 dB for
-extraction, and its worst NF 3.71 dB, 0.49 dB under the 4.2 dB that keeps
+wiring allowance is 19.64 dB, 4.64 dB above the 15 dB that keeps 1 dB for
+extraction, and its worst NF 3.72 dB, 0.48 dB under the 4.2 dB that keeps
 0.3 dB. The wiring allowance of the layout plan is now held in the schematic
-itself (doc/lna.rst), where NF at ss 85 C is 4.00 dB.
+itself (doc/lna.rst), where NF at ss 85 C is 4.02 dB.
 
 Gate resistance (R15): 159.2 ohm per finger gives 0.71 ohm for Mn and
 1.24 ohm for Mp and Mc, and the sizing adds 1 ohm of gate feed to Mn and Mp.
-The gate share is 0.037 of F - 1 at ss 85 C, 2.8 % of it.
+The gate share is 0.0375 of F - 1 at ss 85 C, 2.8 % of it.
 
-R and C low against ss (R4): the gain is 19.39 dB at ss -40 C and 19.25 dB at
-ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 3.95 dB.
+R and C low against ss (R4): the gain is 19.43 dB at ss -40 C and 19.29 dB at
+ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 3.96 dB.
 
 LG steps (R6): with 8 extra segments in LG1 and 10 in LG2 the model gives
-steps of 8.28 and 14.14 dB at tt, and 6.86 to 8.75 dB and 11.67 to 15.12 dB
-over the corners, against the schematic's 6.92 to 8.91 and 11.69 to 15.22 dB.
+steps of 8.29 and 14.14 dB at tt, and 6.86 to 8.76 dB and 11.67 to 15.13 dB
+over the corners, against the schematic's 6.93 to 8.93 and 11.70 to 15.24 dB.
 
 Equations against ngspice
 -------------------------
@@ -521,15 +537,15 @@ Fault predictions
 The sizing runs both faults of the specification on the nodal model at every
 corner (design review R5), in the report of 2026-12-23:
 
-- RF halved (the RF_HG segment count doubled): the gain falls to 15.01 dB at
+- RF halved (the RF_HG segment count doubled): the gain falls to 15.03 dB at
   ff 85 C and stays above the 14 dB row at every corner, so spec:gain does
-  not catch it on the schematic. S11 rises to -8.56 dB at ss -40 C and NF to
-  4.62 dB at ss 85 C, so those rows would. The schematic gave 15.05 dB,
-  -9.25 dB and 4.59 dB (doc/lna.rst, Faults).
+  not catch it on the schematic. S11 rises to -8.60 dB at ss -40 C and NF to
+  4.63 dB at ss 85 C, so those rows would. The schematic gave 15.08 dB,
+  -9.31 dB and 4.60 dB (doc/lna.rst, Faults).
 - Input fingers halved (Mn and Mp, with the replica ratio halved so that the
-  header keeps the slice current): NF rises to 4.34 dB at ss 85 C and S11
-  stays at -17.02 dB or better, so neither row catches it on the schematic,
-  which gave 4.31 dB and -17.57 dB.
+  header keeps the slice current): NF rises to 4.35 dB at ss 85 C and S11
+  stays at -17.04 dB or better, so neither row catches it on the schematic,
+  which gave 4.31 dB and -17.22 dB.
 
 Supply current
 --------------

@@ -7,22 +7,21 @@ namespace eval rfc::lna_schematic {
     variable inputs {rf_in ibias bias_en slice_en[2] slice_en[1] slice_en[0] lg[1] lg[0]}
 
     # keys of lna.sizing: per slice, whole counts, and plain numbers
-    variable slice_keys {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf gc_pf}
+    variable slice_keys {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf}
     variable whole_keys {
         rf_hg_segments rf_lg1_segments rf_lg2_segments replica_ratio
-        mirror_fingers pb_fingers cas_fingers cas_source_fingers lg_nfet_fingers
+        mirror_fingers pb_fingers cas_fingers cas_source_fingers lg_nfet_fingers gc_switch_fingers
     }
     # whole counts that may be zero
     variable count_keys {lg_pfet_fingers}
     variable number_keys {
         current_ma w l lp sh_l rf_length_um rb_length_um cin_pf ibias_ua mirror_l
-        pb_ua pb_resistor_um cas_resistor_um
+        pb_ua pb_resistor_um cas_resistor_um vcas_pf
     }
 
     # MiM unit of the catalogue's arrays, 2 fF/um2 x (11 + 0.15 um)^2 in the kit model
     variable mim_um 11
     variable mim_unit_pf 0.248645
-    variable vcas_decoupling_pf 1.0
 
     # Switch and logic devices, fingers of w x l um
     variable logic {nfet {1 0.15 1} pfet {2 0.15 1}}
@@ -255,12 +254,13 @@ proc rfc::lna_schematic::netlist {sizing {variant plain}} {
     variable ports
     variable banks
     variable slice_switch
-    variable vcas_decoupling_pf
     set bias [rfc::lna_bias_check [bias_sizing $sizing]]
     set unit_slices [units [dict get $sizing slices]]
-    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf gc_pf} {
+    foreach key {mn_fingers mp_fingers mc_fingers sh_fingers cp_pf cb_pf} {
         set unit($key) [unit_value $sizing $key]
     }
+    set gc_switch [dict create nfet [list 2 0.15 [dict get $sizing gc_switch_fingers]] \
+        pfet [list 2 0.15 [dict get $sizing gc_switch_fingers]]]
     set bank_switch [dict create nfet [list 2 0.15 [dict get $sizing lg_nfet_fingers]] \
         pfet [list 2 0.15 [dict get $sizing lg_pfet_fingers]]]
     dict with sizing {}
@@ -306,12 +306,11 @@ proc rfc::lna_schematic::netlist {sizing {variant plain}} {
         append text [mim xcp$u g pg$u $unit(cp_pf)]
         append text "xrb$u pb pg$u vss sky130_fd_pr__res_high_po_0p35 l=$rb_length_um\n"
         append text [mos xmc$u nfet rf_out gc$u x$u $w $l $unit(mc_fingers)]
-        append text [mim xcgc$u gc$u vss $unit(gc_pf)]
         append text [mos xmn$u nfet x$u $mn_gate $mn_source $w $l $unit(mn_fingers)]
         append text "* header gate on hb or at vdd, cascode gate on vcas or at vss\n"
         append text [pass_gate xhb_pass$u hb hb$u slice_on$slice slice_off$slice $slice_switch]
         append text [sized xhb_pull$u pfet hb$u slice_on$slice vdd $slice_switch]
-        append text [pass_gate xgc_pass$u vcas gc$u slice_on$slice slice_off$slice $slice_switch]
+        append text [pass_gate xgc_pass$u vcas gc$u slice_on$slice slice_off$slice $gc_switch]
         append text [sized xgc_pull$u nfet gc$u slice_off$slice vss $slice_switch]
     }
 
@@ -338,7 +337,7 @@ proc rfc::lna_schematic::netlist {sizing {variant plain}} {
     append text [mos xcas_source pfet vcas hb vdd $w $header_l $cas_source_fingers]
     append text [mos xmc_replica nfet vcas vcas cas_bottom $w $l $cas_fingers]
     append text "xres_cas cas_bottom vss vss sky130_fd_pr__res_high_po_0p35 l=$cas_resistor_um\n"
-    append text [mim xcvcas vcas vss $vcas_decoupling_pf]
+    append text [mim xcvcas vcas vss $vcas_pf]
 
     append text "\n* ENABLE LOGIC\n"
     append text "* With bias_en low the sinks' gate is pulled to vss and hb to vdd, which opens\n"

@@ -15,7 +15,7 @@ namespace eval rfc::lna {
         current_ma mn_fingers_unit mp_fingers_unit mc_fingers_unit w l lp
         header_fingers_unit header_l replica_ratio
         rf_segments lg1_segments lg2_segments rf_length_um rb_length_um
-        cin_pf cp_pf_unit cb_pf_unit gc_pf_unit load_ff feed_ohm lg_nfet_fingers lg_pfet_fingers vcas_pf
+        cin_pf cp_pf_unit cb_pf_unit load_ff feed_ohm lg_nfet_fingers lg_pfet_fingers vcas_pf gc_switch_fingers
     }
 
     # Node voltages for the junctions, switches and device tables when no bias point is
@@ -73,7 +73,7 @@ proc rfc::lna::check_point {point} {
             error "sizing: $key $value refused, it must not be below zero"
         }
     }
-    foreach key {mn_fingers_unit mp_fingers_unit mc_fingers_unit header_fingers_unit replica_ratio rf_segments lg1_segments lg2_segments lg_nfet_fingers lg_pfet_fingers} {
+    foreach key {mn_fingers_unit mp_fingers_unit mc_fingers_unit header_fingers_unit replica_ratio rf_segments lg1_segments lg2_segments lg_nfet_fingers lg_pfet_fingers gc_switch_fingers} {
         if {![string is integer -strict [dict get $point $key]]} {
             error "sizing: $key [dict get $point $key] is not a whole count"
         }
@@ -245,14 +245,15 @@ proc rfc::lna::circuit {directory point corner_name corner mode {options {}}} {
     set fingers [expr {$mc_fingers_unit * $on}]
     lappend e {*}[junction_elements $passives n $junctions $w $fingers o x $vo $vdd 1 $vx]
 
-    # Mc's gate: pass gate to vcas and the pull-down, both per unit
-    set k [expr {$switch_fingers * $on}]
+    # Mc's gate: pass gate to vcas and the pull-down, per unit
+    set k [expr {$gc_switch_fingers * $on}]
     lappend e {*}[switch_elements $passives n on $vcas $k vcas gc 0 $thermal switches]
     lappend e {*}[switch_elements $passives p on $vcas $k vcas gc 0 $thermal switches]
-    lappend e {*}[switch_elements $passives n off $vcas $k gc 0 0 $thermal switches]
     foreach type {n p} {
         lappend e {*}[junction_elements $passives $type $junctions $w $k vcas gc $vcas $vdd 0]
     }
+    set k [expr {$switch_fingers * $on}]
+    lappend e {*}[switch_elements $passives n off $vcas $k gc 0 0 $thermal switches]
     lappend e {*}[junction_elements $passives n $junctions $w $k gc 0 $vcas $vdd 0]
 
     # Mp with Cp, RB, its source bypass and the header
@@ -286,7 +287,6 @@ proc rfc::lna::circuit {directory point corner_name corner mode {options {}}} {
 
     # vcas decoupling, and each unit's own on Mc's gate behind its pass gate
     lappend e [list c vcas 0 [{*}$mim $vcas_pf]]
-    lappend e [list c gc 0 [expr {$on * [{*}$mim $gc_pf_unit]}]]
 
     # UNITS THAT ARE OFF
     # Mn's channel holds x_off at vss, Mc and Mp are cut off, Mc's gate is pulled to vss
@@ -300,6 +300,7 @@ proc rfc::lna::circuit {directory point corner_name corner mode {options {}}} {
         lappend e {*}[junction_elements $passives n $junctions $w $fingers o xo $vo $vdd 0 0]
         set k [expr {$switch_fingers * $off}]
         lappend e {*}[switch_elements $passives n on 0 $k gco 0 0 $thermal off_units]
+        set k [expr {$gc_switch_fingers * $off}]
         lappend e {*}[switch_elements $passives n off $vcas $k vcas gco 0 $thermal off_units]
         lappend e {*}[switch_elements $passives p off $vcas $k vcas gco 0 $thermal off_units]
         set fingers [expr {$mp_fingers_unit * $off}]
@@ -520,14 +521,15 @@ proc rfc::lna::point_of_sizing {path base} {
     set sizing [rfc::lna_schematic::read_sizing $path]
     set point $base
     foreach {name key} {mn_fingers mn_fingers_unit mp_fingers mp_fingers_unit mc_fingers mc_fingers_unit
-            sh_fingers header_fingers_unit cp_pf cp_pf_unit cb_pf cb_pf_unit gc_pf gc_pf_unit} {
+            sh_fingers header_fingers_unit cp_pf cp_pf_unit cb_pf cb_pf_unit} {
         set value [rfc::lna_schematic::unit_value $sizing $name]
         dict set point $key [expr {[string match *_fingers $name] ? $value : [format %g $value]}]
     }
     foreach {name key} {current_ma current_ma w w l l lp lp sh_l header_l rf_length_um rf_length_um
             rf_hg_segments rf_segments rf_lg1_segments lg1_segments rf_lg2_segments lg2_segments
             rb_length_um rb_length_um cin_pf cin_pf replica_ratio replica_ratio
-            lg_nfet_fingers lg_nfet_fingers lg_pfet_fingers lg_pfet_fingers} {
+            lg_nfet_fingers lg_nfet_fingers lg_pfet_fingers lg_pfet_fingers
+            gc_switch_fingers gc_switch_fingers vcas_pf vcas_pf} {
         dict set point $key [dict get $sizing $name]
     }
     check_point $point
@@ -1208,7 +1210,8 @@ proc rfc::lna::sizing_text {point bias} {
     lappend lines "cin_pf $cin_pf"
     lappend lines "cp_pf {[lmap weight $weights {expr {$cp_pf_unit * $weight}}]}"
     lappend lines "cb_pf {[lmap weight $weights {expr {$cb_pf_unit * $weight}}]}"
-    lappend lines "gc_pf {[lmap weight $weights {expr {$gc_pf_unit * $weight}}]}"
+    lappend lines "gc_switch_fingers $gc_switch_fingers"
+    lappend lines "vcas_pf $vcas_pf"
     lappend lines "replica_ratio $replica_ratio"
     foreach key {ibias_ua mirror_fingers mirror_l pb_fingers pb_ua pb_resistor_um cas_fingers cas_source_fingers cas_resistor_um} {
         lappend lines "$key [dict get $bias $key]"
@@ -1299,22 +1302,22 @@ namespace eval rfc::lna {
         current_ma 3.2 mn_fingers_unit 32 mp_fingers_unit 40 mc_fingers_unit 32 w 2 l 0.15 lp 0.15
         header_fingers_unit 96 header_l 0.5 replica_ratio 64
         rf_segments 3 lg1_segments 3 lg2_segments 6 rf_length_um 0.5 rb_length_um 4
-        cin_pf 15 cp_pf_unit 1.25 cb_pf_unit 2 gc_pf_unit 0.25 load_ff 100 feed_ohm 1.0
-        lg_nfet_fingers 64 lg_pfet_fingers 16 vcas_pf 1.0
+        cin_pf 15 cp_pf_unit 1.25 cb_pf_unit 2 load_ff 100 feed_ohm 1.0
+        lg_nfet_fingers 64 lg_pfet_fingers 16 vcas_pf 1.0 gc_switch_fingers 1
     }
 
     # The point that the sizing file holds. It was re-centred on the schematic with its
     # junctions, the LG switches and the wiring allowance at the corners and crossings
     # (make allowance), because those decide S11 and NF more closely than the model does.
     # Against the sweep's base it has Cb and Cin raised, Mp and Mc narrowed, the header at
-    # l = 1 um for the mismatch of its copy, 1 pF on each unit's cascode gate, one nfet LG
-    # switch and 10 % more current. The model reports on it; the sweep is reported with --sweep.
+    # l = 1 um for the mismatch of its copy, a cascode-gate switch of 16 fingers with 4 pF on
+    # vcas, one nfet LG switch and 10 % more current. The model reports on it; the sweep is reported with --sweep.
     variable recentred_point {
         current_ma 3.52 mn_fingers_unit 56 mp_fingers_unit 32 mc_fingers_unit 32 w 2 l 0.15 lp 0.15
         header_fingers_unit 96 header_l 1 replica_ratio 64
         rf_segments 6 lg1_segments 8 lg2_segments 10 rf_length_um 2 rb_length_um 4
-        cin_pf 20 cp_pf_unit 1.25 cb_pf_unit 6 gc_pf_unit 1 load_ff 100 feed_ohm 1.0
-        lg_nfet_fingers 56 lg_pfet_fingers 0 vcas_pf 1.0
+        cin_pf 20 cp_pf_unit 1.25 cb_pf_unit 6 load_ff 100 feed_ohm 1.0
+        lg_nfet_fingers 56 lg_pfet_fingers 0 vcas_pf 4 gc_switch_fingers 16
     }
 }
 
