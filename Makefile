@@ -6,7 +6,7 @@ CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_
 
 LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance couplings clean
+.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance couplings wake-plot clean
 
 all: build/.views build/.lna gds
 
@@ -87,6 +87,11 @@ couplings: build/.views
 # the schematic with the wiring allowance at the corners and crossings, against its margins
 allowance:
 	tclsh blocks/lna/allowance.tcl
+
+# the wake bench at tt and CORNER, per-cycle gain, bias nodes and enables in build/lna/wake_*.png
+CORNER = sf_hot
+wake-plot:
+	python3 benches/wake_plot.py --corner $(CORNER)
 
 test: all tests check-layout signoff
 

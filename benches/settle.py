@@ -20,7 +20,7 @@ class Refused(Exception):
 def read_table(path):
     if not os.path.isfile(path):
         raise Refused(f"no waveform file {path}")
-    with open(path) as handle:
+    with open(path, errors="replace") as handle:
         lines = [line.split() for line in handle if line.strip()]
     if len(lines) < 2:
         raise Refused(f"{path} holds no samples")
@@ -46,12 +46,22 @@ def read_table(path):
 def read_target(path):
     if not os.path.isfile(path):
         raise Refused(f"no target file {path}")
-    with open(path) as handle:
+    with open(path, errors="replace") as handle:
         text = handle.read()
     found = re.findall(r"^hg_gain_db = (\S+)\s*$", text, re.M)
     if len(found) != 1 or not NUMBER.match(found[0]):
         raise Refused(f"{path} holds no single hg_gain_db")
     return float(found[0])
+
+
+def read_time(path):
+    if not os.path.isfile(path):
+        raise Refused(f"no trantime file {path}")
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"Transient analysis time = (\S+)", handle.read())
+    if not found or not NUMBER.match(found[-1]):
+        raise Refused(f"no ngspice time in {path}")
+    return float(found[-1])
 
 
 def interpolate(times, values, at, start):
@@ -151,6 +161,7 @@ def main(arguments):
     try:
         table = read_table(os.path.join(folder, "wake.txt"))
         target = read_target(os.path.join(folder, "target.txt"))
+        tran_s = read_time(os.path.join(folder, "trantime.txt"))
         settle_ns, last_db, wake = settle(table, target)
     except Refused as why:
         print(f"settle: {why}", file=sys.stderr)
@@ -158,12 +169,7 @@ def main(arguments):
     print(f"settle_ns = {settle_ns:.3f}")
     print(f"final_gain_db = {last_db:.4f}")
     print(f"wake_ns = {wake * 1e9:.4f}")
-    timing = os.path.join(folder, "trantime.txt")
-    if os.path.isfile(timing):
-        with open(timing) as handle:
-            found = re.findall(r"Transient analysis time = (\S+)", handle.read())
-        if found and NUMBER.match(found[-1]):
-            print(f"tran_s = {float(found[-1]):.2f}")
+    print(f"tran_s = {tran_s:.2f}")
     return 0
 
 

@@ -325,10 +325,29 @@ R35 was found while the sizing was re-centred against them.
        3.7 mA at the eleven corners. The nodal model gains the junctions, the
        LG switches in every mode and the allowance.
      - ``make allowance`` (tests/sh/lna_allowance.sh runs it with --strict):
-       S11 -14.24 dB at ff_hot, NF 4.02 dB at ss_hot, gain 18.75 dB at
-       ff_hot, 3.604 mA at ff_hot, in the run of 2026-12-23. The
+       S11 -13.99 dB at ff_hot, NF 4.07 dB at ss_hot, gain 18.67 dB at
+       ff_hot, 3.661 mA at ff_hot, in the run of 2026-12-23. The
        model-against-schematic comparison is in tests/tclsh/lna_sizing.tcl
        (doc/lna_sizing.rst).
+   * - R23
+     - In power-down g floats, so pb pulls it down through Cp during the bias
+       wait. When the headers close, g rises by about 0.8 V and pushes its
+       step through Cp into pb, which the pb sink must remove again. With the
+       slices enabled 94 ns after wake the gain came within 1 dB at 200.0 ns
+       at sf 85 C on the schematic with junctions. On the re-centred point
+       a second charge showed as well: the header gates at vdd share their
+       charge with hb when the pass gates close (R30).
+     - high
+     - Cp is 0.75 pF per unit with RB of 8 um, so the step into pb is 40 %
+       smaller, and the replica ratio is 32, so the replica sink that pulls
+       hb back is 110 uA. A capacitor on each cascode gate was tried and
+       dropped, because it shared its charge with vcas at wake. No keeper
+       holds g; the wake margin was reached without one.
+     - wake bench (benches/wake.sp, benches/settle.py) in ``signoff run
+       signoff/lna.toml`` of 2026-12-23: 129.1 to 148.8 ns at the eleven
+       corners on the schematic; ``make allowance``: 136.8 to 159.7 ns at the
+       corners and crossings. The run through the sequencer by d_cosim is not
+       written yet.
    * - R24
      - The layout plan drew slice 2 as two unit slices while the schematic
        had one slice 2 with one RB, pg, x and sp. Strapped, the two RBs
@@ -365,9 +384,10 @@ R35 was found while the sizing was re-centred against them.
        -10.3 dB, NF 4.4 dB and gain 15 dB. The re-centred point has Cb of
        24 units per weight, Mp and Mc of 32 fingers per unit, Cin of 20 pF,
        a cascode-gate switch of 16 fingers with 4 pF on vcas, one nfet LG
-       switch of 56 fingers, the header at l = 1 um and 3.52 mA.
-     - ``make allowance`` at the crossings of 2026-12-23: S11 -12.62 dB at
-       ff_hot_rc_high, NF 4.27 dB at ss_hot_rc_low, gain 18.51 dB at
+       switch of 56 fingers, the header at l = 1 um, Cp of 0.75 pF with RB
+       of 8 um, a replica ratio of 32 and 3.52 mA.
+     - ``make allowance`` at the crossings of 2026-12-23: S11 -12.42 dB at
+       ff_hot_rc_high, NF 4.33 dB at ss_hot_rc_low, gain 18.42 dB at
        ff_hot_low_vdd; the crossing table of doc/lna.rst, which keeps the
        landed point's failures beside them.
    * - R29
@@ -391,7 +411,7 @@ R35 was found while the sizing was re-centred against them.
        area, which with mult took the largest deviation from the mean from
        5.25 to 3.99 % in the lever runs.
      - op bench, stretch row idd_mc, and the 30-sample margin of ``make
-       allowance``: 3.85 % at most from the mean in the run of 2026-12-23.
+       allowance``: 3.52 % at most from the mean in the run of 2026-12-23.
 
 Corrected figures
 -----------------

@@ -149,7 +149,7 @@ that the device's terminals are on. The largest are Mc's and Mp's drain to
 source strips on rf_out (2.74 fF per row), and the gate bars of Mn on g
 (3.5 fF per row to vss and the Mn source, 1.36 fF to x).
 
-``make allowance`` (blocks/lna/allowance.tcl) runs the ac, noise and op
+``make allowance`` (blocks/lna/allowance.tcl) runs the ac, noise, op and wake
 benches on the wrapper through ``signoff sim blocks/lna/allowance.toml`` at
 the eleven corners and at the crossings, and the op bench over 30 mismatch
 samples at tt, and writes build/lna/allowance.txt with the worst corner of
@@ -162,6 +162,7 @@ S11                    at most -11 dB      at most -10.3 dB
 NF                     at most 4.2 dB      at most 4.4 dB
 gain                   at least 16 dB      at least 15 dB
 HG current             at most 3.7 mA      (not a margin)
+settle_ns              at most 180 ns      at most 180 ns
 HG current, 30 samples within 5 % of mean
 =====================  ==================  ==================
 
@@ -182,23 +183,23 @@ on the committed sizing):
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 19.30      -19.26    3.31     3.556     8.01      14.23
-tt_cold            19.42      -21.12    2.57     3.511     7.64      13.36
-tt_hot             19.20      -17.13    3.94     3.590     8.23      14.81
-ss_cold            19.78      -24.39    2.63     3.479     7.21      12.73
-ss_hot             19.45      -19.73    4.02     3.569     8.40      15.12
-ff_cold            18.94      -16.44    2.56     3.530     7.48      13.11
-ff_hot             18.75      -14.24    3.93     3.604     7.97      14.43
-sf_cold            19.33      -19.12    2.58     3.495     7.85      13.69
-sf_hot             19.21      -17.15    3.91     3.581     8.27      14.84
-fs_cold            19.42      -21.72    2.59     3.494     6.52      11.72
-fs_hot             19.17      -16.87    3.97     3.594     8.06      14.57
+tt                 19.20      -18.70    3.35     3.610     8.01      14.27
+tt_cold            19.33      -20.62    2.60     3.564     7.64      13.39
+tt_hot             19.10      -16.66    3.98     3.644     8.23      14.85
+ss_cold            19.68      -25.80    2.66     3.531     7.20      12.76
+ss_hot             19.34      -18.99    4.07     3.623     8.40      15.16
+ff_cold            18.85      -16.18    2.59     3.584     7.47      13.15
+ff_hot             18.67      -13.99    3.97     3.661     7.97      14.47
+sf_cold            19.23      -18.71    2.61     3.548     7.84      13.73
+sf_hot             19.11      -16.69    3.95     3.635     8.27      14.88
+fs_cold            19.32      -21.14    2.62     3.547     6.51      11.75
+fs_hot             19.07      -16.42    4.02     3.650     8.05      14.61
 =================  =========  ========  =======  ========  ========  ========
 
-Every margin of the eleven corners is met: S11 -14.24 dB at ff_hot, NF
-4.02 dB at ss_hot, gain 18.75 dB at ff_hot and 3.604 mA at ff_hot. Over the
-30 mismatch samples at tt the HG current runs from 3.422 to 3.694 mA about a
-mean of 3.559 mA, 3.85 % at most from it.
+Every margin of the eleven corners is met: S11 -13.99 dB at ff_hot, NF
+4.07 dB at ss_hot, gain 18.67 dB at ff_hot and 3.661 mA at ff_hot. Over the
+30 mismatch samples at tt the HG current runs from 3.483 to 3.735 mA about a
+mean of 3.610 mA, 3.52 % at most from it.
 
 Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 (the rows signoff holds the schematic to):
@@ -206,22 +207,22 @@ Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
 =================  =========  ========  =======  ========  ========  ========
 Corner             Gain (dB)  S11 (dB)  NF (dB)  Idd (mA)  LG1 step  LG2 step
 =================  =========  ========  =======  ========  ========  ========
-tt                 20.19      -27.50    3.01     3.556     8.51      14.35
-tt_cold            20.22      -22.64    2.32     3.511     8.11      13.47
-tt_hot             20.17      -26.02    3.60     3.590     8.75      14.95
-ss_cold            20.57      -17.42    2.38     3.479     7.64      12.75
-ss_hot             20.42      -23.01    3.68     3.569     8.93      15.24
-ff_cold            19.75      -29.44    2.31     3.530     7.94      13.25
-ff_hot             19.72      -20.80    3.60     3.604     8.47      14.57
-sf_cold            20.14      -24.43    2.33     3.495     8.35      13.86
-sf_hot             20.14      -28.59    3.58     3.581     8.79      14.99
-fs_cold            20.25      -22.67    2.34     3.494     6.93      11.70
-fs_hot             20.17      -23.89    3.64     3.594     8.56      14.68
+tt                 20.14      -28.67    3.04     3.610     8.52      14.40
+tt_cold            20.18      -23.31    2.34     3.564     8.12      13.51
+tt_hot             20.11      -25.28    3.63     3.644     8.76      14.99
+ss_cold            20.52      -17.81    2.40     3.531     7.65      12.79
+ss_hot             20.37      -22.93    3.72     3.623     8.93      15.29
+ff_cold            19.70      -28.67    2.33     3.584     7.95      13.30
+ff_hot             19.68      -20.42    3.63     3.661     8.49      14.62
+sf_cold            20.09      -25.27    2.34     3.548     8.36      13.91
+sf_hot             20.09      -27.51    3.61     3.635     8.80      15.04
+fs_cold            20.20      -23.32    2.36     3.547     6.93      11.73
+fs_hot             20.12      -23.34    3.67     3.650     8.57      14.72
 =================  =========  ========  =======  ========  ========  ========
 
 The power-down current is at most 0.40 uA (ff_hot). The LG current ratios
-are 0.522 and 0.284 at every corner, and the LG steps are least at fs_cold
-(6.93 and 11.70 dB on the schematic, 6.52 and 11.72 dB with the allowance),
+are 0.529 and 0.294 at every corner, and the LG steps are least at fs_cold
+(6.93 and 11.74 dB on the schematic, 6.52 and 11.76 dB with the allowance),
 where the LG switch has its highest on-resistance.
 
 Crossings
@@ -236,22 +237,82 @@ units, Cp top on g) and run through the same allowance flow on 2026-12-23;
 Crossing           Landed                   Re-centred
                    S11 / NF / gain (dB)     S11 / NF / gain (dB)
 =================  =======================  =======================
-ss_cold            -12.05 / 3.15 / 16.93    -24.39 / 2.63 / 19.78
-ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -13.47 / 3.99 / 18.51
-ff_cold_rc_high    -8.86 / 2.87 / 16.68     -14.73 / 2.41 / 19.53
-ff_hot_rc_high     -7.78 / 4.32 / 16.40     -12.62 / 3.75 / 19.29
-ss_cold_rc_low     -13.43 / 3.40 / 16.19    -19.19 / 2.83 / 18.88
-ss_hot_rc_low      -11.05 / 5.00 / 15.88    -25.72 / 4.27 / 18.61
+ss_cold            -12.05 / 3.15 / 16.93    -25.80 / 2.66 / 19.68
+ff_hot_low_vdd     -8.15 / 4.61 / 15.70     -13.24 / 4.03 / 18.42
+ff_cold_rc_high    -8.86 / 2.87 / 16.68     -14.51 / 2.43 / 19.45
+ff_hot_rc_high     -7.78 / 4.32 / 16.40     -12.42 / 3.78 / 19.20
+ss_cold_rc_low     -13.43 / 3.40 / 16.19    -20.13 / 2.88 / 18.77
+ss_hot_rc_low      -11.05 / 5.00 / 15.88    -24.18 / 4.33 / 18.50
 =================  =======================  =======================
 
 The landed point failed S11 at four crossings and NF at two, and at the
 eleven corners it failed S11 (-8.36 dB at ff_hot), NF (4.68 dB at ss_hot)
 and gain (15.93 dB at ff_hot) against the margins. The re-centred point
-meets every crossing margin, with NF at ss_hot_rc_low (4.27 against 4.4 dB)
-the closest and S11 at ff_hot_rc_high (-12.62 against -10.3 dB) next. High
+meets every crossing margin, with NF at ss_hot_rc_low (4.33 against 4.4 dB)
+the closest and S11 at ff_hot_rc_high (-12.42 against -10.3 dB) next. High
 R and C against ff raise RF and cost S11, and low R and C against ss lower
 RF and cost NF, so the two pull against each other across the resistor
-spread. The HG current at the crossings is 3.43 to 3.61 mA.
+spread. The HG current at the crossings is 3.48 to 3.67 mA.
+
+Wake
+----
+
+After a long power-down pb and every Mp gate sit near vdd, the header gates
+at vdd, and g and rf_out near vss. bias_en starts the replica and the pb and
+vcas branches, and the slices are enabled 94 ns later, the sequencer's
+latest timing. Two charges then set the settling. When the header pass gates
+close, the header gates (384 fingers of 2/1) share their charge with hb, and
+the replica sink must pull it back to the header bias. When g rises to its
+operating level, Cp moves its step into pb (design review R23), and the pb
+sink must take it out again. The committed point speeds both: the replica
+ratio is 32, so the replica sink is 110 uA, and Cp is 0.75 pF per unit with
+RB of 8 um, so the charge into pb is 40 % smaller. At the earlier point
+(replica ratio 64, Cp 1.25 pF, RB 4 um) the wake with the allowance settled at
+207.8 ns at sf_hot and 212.2 ns at ff_hot_rc_high.
+
+benches/wake.sp runs .ac at 915 MHz in HG for the target gain, then a 300 ns
+transient from the power-down DC state with bias_en at 2.001 ns, every
+slice_en at 96.001 ns, lg low, a -40 dBm tone at 915 MHz from the 50 ohm
+source, the 100 fF load and a 50 ps step limit. benches/settle.py fits each
+RF cycle of rf_out with the tone and a quadratic drift, and prints settle_ns,
+the time from the bias_en edge (at half swing) to the end of the last cycle
+whose gain lies more than 1 dB from the .ac gain. It refuses the run when the
+last cycle is more than 1 dB off, or when a file is missing or garbled.
+tests/sh/lna_wake.sh holds it to synthetic envelopes of known settling, rising
+and falling, with a drift on rf_out. ``make wake-plot`` draws the per-cycle
+gain, pb, g and the enables at tt and at a second corner (build/lna/).
+
+From ``signoff run signoff/lna.toml`` (schematic) and ``make allowance``
+(with the allowance), 2026-12-23:
+
+=================  ==================  ==================
+Corner             Schematic (ns)      With allowance (ns)
+=================  ==================  ==================
+tt                 130.2               137.8
+tt_cold            130.2               137.8
+tt_hot             147.7               155.3
+ss_cold            131.3               138.9
+ss_hot             141.1               149.9
+ff_cold            129.1               136.8
+ff_hot             148.8               155.3
+sf_cold            134.6               143.3
+sf_hot             148.8               156.4
+fs_cold            130.2               136.8
+fs_hot             140.0               147.7
+ff_hot_low_vdd     152.1               159.7
+ff_cold_rc_high    130.2               136.8
+ff_hot_rc_high     152.1               159.7
+ss_cold_rc_low     131.3               143.3
+ss_hot_rc_low      138.9               147.7
+=================  ==================  ==================
+
+The wake row (200 ns) holds on the schematic at every corner, worst 148.8 ns
+at ff_hot and sf_hot, and with the allowance every corner and crossing
+settles within 160 ns against the 180 ns asked before layout. Each
+transient took 2.5 to 3.3 s of ngspice time on the schematic. The wake
+changes cost 57 uA of supply in HG (the larger replica) and leave the
+power-down current at 0.40 uA. Cp is 8 MiM units smaller in all, about
+1000 um2 less.
 
 Faults
 ------
@@ -265,14 +326,13 @@ eleven corners on the same day.
 ====================  ============  ========================================
 Entry                 Row           Result on the schematic
 ====================  ============  ========================================
-rf_halved             spec:gain     not caught: 15.08 dB at worst (ff_hot);
+rf_halved             spec:gain     not caught: 15.04 dB at worst (ff_hot);
                                     listed as pending
-rf_halved_nf          spec:nf       caught: 4.60 dB at ss_hot, two corners
-                                    above 4.5 dB
-input_fingers_        spec:nf       not caught: 4.31 dB at worst (ss_hot),
-halved_nf                           from 3.68 dB; listed as pending
-input_fingers_        spec:s11      not caught: -17.22 dB at worst (ss_hot)
-halved_s11                          against -17.42 dB; listed as pending
+rf_halved_nf          spec:nf       caught: 4.64 dB at ss_hot
+input_fingers_        spec:nf       not caught: 4.33 dB at worst (ss_hot),
+halved_nf                           from 3.72 dB; listed as pending
+input_fingers_        spec:s11      not caught: -17.16 dB at worst (ss_hot)
+halved_s11                          against -17.81 dB; listed as pending
 ====================  ============  ========================================
 
 The re-centred point has more current and less capacitance on g and rf_out

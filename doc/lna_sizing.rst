@@ -332,25 +332,25 @@ corner. The run of 2026-12-23 on the committed point gave:
 =======  =================  ===================  ===============
 Corner   Gain (dB) mod/sch  S11 (dB) mod/sch     NF (dB) mod/sch
 =======  =================  ===================  ===============
-tt       20.06 / 20.19      -23.09 / -27.50      2.99 / 3.01
-tt_cold  20.08 / 20.22      -20.00 / -22.64      2.29 / 2.32
-tt_hot   20.06 / 20.17      -27.78 / -26.02      3.60 / 3.60
-ss_cold  20.46 / 20.57      -15.88 / -17.42      2.35 / 2.38
-ss_hot   20.33 / 20.42      -20.66 / -23.01      3.69 / 3.68
-ff_cold  19.58 / 19.75      -26.49 / -29.44      2.28 / 2.31
-ff_hot   19.60 / 19.72      -24.92 / -20.80      3.59 / 3.60
-sf_cold  19.97 / 20.14      -21.69 / -24.43      2.31 / 2.33
-sf_hot   20.00 / 20.15      -27.93 / -28.58      3.58 / 3.58
-fs_cold  20.15 / 20.25      -19.62 / -22.67      2.30 / 2.34
-fs_hot   20.11 / 20.17      -25.57 / -23.89      3.63 / 3.64
+tt       20.09 / 20.14      -24.74 / -28.67      2.94 / 3.04
+tt_cold  20.11 / 20.18      -21.13 / -23.31      2.24 / 2.34
+tt_hot   20.09 / 20.11      -26.81 / -25.28      3.54 / 3.63
+ss_cold  20.48 / 20.52      -16.50 / -17.81      2.30 / 2.40
+ss_hot   20.35 / 20.37      -21.59 / -22.93      3.63 / 3.72
+ff_cold  19.62 / 19.70      -28.51 / -28.67      2.23 / 2.33
+ff_hot   19.64 / 19.68      -23.11 / -20.42      3.54 / 3.63
+sf_cold  20.00 / 20.09      -23.16 / -25.27      2.26 / 2.34
+sf_hot   20.03 / 20.09      -30.21 / -27.51      3.52 / 3.61
+fs_cold  20.18 / 20.20      -20.64 / -23.32      2.25 / 2.36
+fs_hot   20.14 / 20.12      -24.31 / -23.34      3.57 / 3.67
 =======  =================  ===================  ===============
 
-NF agrees within 0.04 dB and gain within 0.17 dB at every corner, and the
+NF agrees within 0.11 dB and gain within 0.09 dB at every corner, and the
 worst NF (ss_hot) and S11 (ss_cold) corners are the same in both. The worst
-gain corner is not: the schematic's ff_hot and ff_cold are 0.03 dB apart,
-and the model puts ff_cold lowest. S11 is past 1.5 dB at ten corners. With
+gain corner is not: the schematic's ff_hot and ff_cold are 0.02 dB apart,
+and the model puts ff_cold lowest. S11 is past 1.5 dB at seven corners. With
 Mc's gate near AC ground the match is deep everywhere (the schematic's
-worst is -17.4 dB), where 1.5 dB is under 1 ohm of Zin. On the earlier
+worst is -17.8 dB), where 1.5 dB is under 1 ohm of Zin. On the earlier
 point without that capacitor (the schematic of commit 9167ed8) the same
 test put the model within 0.51 dB of gain and past 1.5 dB of S11 at four
 corners, with all three worst corners the same. Both rows are listed in
@@ -360,11 +360,12 @@ conductance 0.6 mS higher, which puts Re{Zin} about 2 ohm low.
 
 With the wiring allowance and the array couplings the model's worst rows
 on the committed point (build/lna/sizing_report.txt of 2026-12-23) are
-S11 -15.91 dB at ff_hot, NF 4.03 dB at ss_hot and gain 18.71 dB at ff_hot,
-and at the crossings S11 -14.07 dB at ff 85 C with R and C high and NF
-4.28 dB at ss 85 C with R and C low. The allowance run gives -14.24, 4.02
-and 18.75 dB at the same corners, and -12.62 and 4.27 dB at the same
-crossings, so the model is close on NF and gain and optimistic on S11.
+S11 -15.25 dB at ff_hot, NF 3.98 dB at ss_hot and gain 18.71 dB at ff_hot,
+and at the crossings S11 -13.52 dB at ff 85 C with R and C high and NF
+4.22 dB at ss 85 C with R and C low. The allowance run gives -13.99, 4.07
+and 18.67 dB at the same corners, and -12.42 and 4.33 dB at the same
+crossings, so the model is close on gain, 0.1 dB optimistic on NF and
+optimistic on S11.
 
 Mc's gate
 ~~~~~~~~~
@@ -423,7 +424,9 @@ LG switch 24 fingers                          -11.99   4.06   18.35  3.660  -10.
 header at l = 1 um                            -11.86   4.08   18.29  3.604  -10.54   4.34   4.82
 LG banks of 8 and 10 segments                 -11.81   4.08   18.29  3.604  -10.49   4.33   5.21
 cascode-gate switch 16 fingers, vcas 4 pF     -15.61   3.92   19.21  3.604  -13.45   4.17   5.46
-LG switch 56 fingers (committed)              -14.24   4.02   18.75  3.604  -12.62   4.27   6.52
+LG switch 56 fingers                          -14.24   4.02   18.75  3.604  -12.62   4.27   6.52
+Cp 0.75 pF, RB 8 um, replica ratio 32         -13.99   4.07   18.67  3.661  -12.42   4.33   6.52
+(committed)
 ============================================  =======  =====  =====  =====  =======  =====  ========
 
 S11 and NF are the worst over the eleven corners and over the crossings,
@@ -446,6 +449,9 @@ crossings. The main steps were these:
   and with that room the LG switch grew to 56 fingers, so the LG steps meet
   their stretch rows at every corner and the switch is under 10 % of either
   bank.
+- The last row is for the wake (doc/lna.rst, Wake). With the allowance the
+  point above it settled at 212.2 ns at worst over the sixteen runs, and the
+  committed one at 159.7 ns, for 0.05 dB of NF and 57 uA of supply.
 
 The committed point, per unit of weight 1:
 
@@ -455,14 +461,14 @@ Part                   Size
 Mn                     56 fingers of 2 x 0.15 um (224 in the core)
 Mc                     32 fingers of 2 x 0.15 um (128 in the core)
 Mp                     32 fingers of 2 x 0.15 um (128 in the core)
-Sh                     96 fingers of 2 x 1 um, replica ratio 64
+Sh                     96 fingers of 2 x 1 um, replica ratio 32
 RF_HG                  6 parallel segments of 2 um (492 ohm at tt)
 RF_LG1, RF_LG2         8 and 10 more segments of 2 um
 LG switches            one nfet of 56 fingers of 2 x 0.15 um each
-RB                     one 4 um segment per unit
-Cin, Cp, Cb            20 pF; 1.25 and 6 pF per unit
+RB                     one 8 um segment per unit
+Cin, Cp, Cb            20 pF; 0.75 and 6 pF per unit
 Mc's gate              pass gate of 16 + 16 fingers to vcas, 4 pF on vcas
-Current                3.52 mA in the core (55 uA in the replica)
+Current                3.52 mA in the core (110 uA in the replica)
 =====================  ==================================================
 
 blocks/lna/sizing.tcl holds this point and writes blocks/lna/lna.sizing from
@@ -483,29 +489,29 @@ All four criteria of section 2.4.2 hold:
 #. Re{Zopt} of the core devices is 47.4 ohm at tt (44.8 at ss 85 C), inside
    the band of 25 to 100 ohm that we set around the 50 ohm source. Zopt
    keeps a reactance of +j213 ohm, which no inductorless input can supply.
-#. The feedback matches Re{Zin} (S11 -15.3 dB at the model's worst corner),
-   and RF's share of F - 1 at ss 85 C is 0.248, inside the plan's 0.60.
+#. The feedback matches Re{Zin} (S11 -15.8 dB at the model's worst corner),
+   and RF's share of F - 1 at ss 85 C is 0.247, inside the plan's 0.60.
 
-F - 1 at ss 85 C without the allowance (source at 290 K) is 1.357 (3.72 dB),
-in shares: Mn 0.734, RF 0.248, Mp 0.243, RB 0.065, gate resistance 0.037,
+F - 1 at ss 85 C without the allowance (source at 290 K) is 1.323 (3.66 dB),
+in shares: Mn 0.727, RF 0.247, Mp 0.241, RB 0.042, gate resistance 0.037,
 Mc 0.012, RF_LG 0.007, the switches 0.007 and Sh 0.005.
 
 Extraction allowance (design review R14): the model's worst gain without the
-wiring allowance is 19.64 dB, 4.64 dB above the 15 dB that keeps 1 dB for
-extraction, and its worst NF 3.72 dB, 0.48 dB under the 4.2 dB that keeps
+wiring allowance is 19.67 dB, 4.67 dB above the 15 dB that keeps 1 dB for
+extraction, and its worst NF 3.66 dB, 0.54 dB under the 4.2 dB that keeps
 0.3 dB. The wiring allowance of the layout plan is now held in the schematic
-itself (doc/lna.rst), where NF at ss 85 C is 4.02 dB.
+itself (doc/lna.rst), where NF at ss 85 C is 4.07 dB.
 
 Gate resistance (R15): 159.2 ohm per finger gives 0.71 ohm for Mn and
 1.24 ohm for Mp and Mc, and the sizing adds 1 ohm of gate feed to Mn and Mp.
-The gate share is 0.0375 of F - 1 at ss 85 C, 2.8 % of it.
+The gate share is 0.0365 of F - 1 at ss 85 C, 2.8 % of it.
 
-R and C low against ss (R4): the gain is 19.43 dB at ss -40 C and 19.29 dB at
-ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 3.96 dB.
+R and C low against ss (R4): the gain is 19.46 dB at ss -40 C and 19.32 dB at
+ss 85 C, against the budget of 15 dB, and NF at ss 85 C rises to 3.89 dB.
 
 LG steps (R6): with 8 extra segments in LG1 and 10 in LG2 the model gives
-steps of 8.29 and 14.14 dB at tt, and 6.86 to 8.76 dB and 11.67 to 15.13 dB
-over the corners, against the schematic's 6.93 to 8.93 and 11.70 to 15.24 dB.
+steps of 8.29 and 14.17 dB at tt, and 6.86 to 8.76 dB and 11.68 to 15.15 dB
+over the corners, against the schematic's 6.93 to 8.93 and 11.74 to 15.29 dB.
 
 Equations against ngspice
 -------------------------
@@ -537,27 +543,27 @@ Fault predictions
 The sizing runs both faults of the specification on the nodal model at every
 corner (design review R5), in the report of 2026-12-23:
 
-- RF halved (the RF_HG segment count doubled): the gain falls to 15.03 dB at
+- RF halved (the RF_HG segment count doubled): the gain falls to 15.06 dB at
   ff 85 C and stays above the 14 dB row at every corner, so spec:gain does
-  not catch it on the schematic. S11 rises to -8.60 dB at ss -40 C and NF to
-  4.63 dB at ss 85 C, so those rows would. The schematic gave 15.08 dB,
-  -9.31 dB and 4.60 dB (doc/lna.rst, Faults).
+  not catch it on the schematic. S11 rises to -8.80 dB at ss -40 C and NF to
+  4.58 dB at ss 85 C, so those rows would. The schematic gave 15.04 dB,
+  -9.45 dB and 4.64 dB (doc/lna.rst, Faults).
 - Input fingers halved (Mn and Mp, with the replica ratio halved so that the
-  header keeps the slice current): NF rises to 4.35 dB at ss 85 C and S11
-  stays at -17.04 dB or better, so neither row catches it on the schematic,
-  which gave 4.31 dB and -17.22 dB.
+  header keeps the slice current): NF rises to 4.26 dB at ss 85 C and S11
+  stays at -17.19 dB or better, so neither row catches it on the schematic,
+  which gave 4.33 dB and -17.16 dB.
 
 Supply current
 --------------
 
 The report runs ``rfc::lna_bias_currents`` (blocks/lna/bias.tcl, ngspice
 ``.op`` of the HG core and its bias at each corner) on the chosen sizes. In
-the report of 2026-12-23 the total (vdd plus the 20 uA into ibias) is 3.510
-to 3.620 mA, worst at ff 85 C, 0.380 mA below the 4 mA limit and 0.08 mA
+the report of 2026-12-23 the total (vdd plus the 20 uA into ibias) is 3.563
+to 3.675 mA, worst at ff 85 C, 0.325 mA below the 4 mA limit and 0.025 mA
 under the 3.7 mA margin. The core carries 3.352 to 3.459 mA, 0.6 to 1.4 %
-under 64 times the replica, the replica 53 to 54 uA, the pb generator 57 to
-59 uA and the vcas stack 27 to 28 uA. The schematic's op bench gives
-3.479 to 3.604 mA.
+under 32 times the replica, the replica 106 to 109 uA, the pb generator 57
+to 59 uA and the vcas stack 27 to 28 uA. The schematic's op bench gives
+3.531 to 3.661 mA.
 
 Bias scheme
 -----------

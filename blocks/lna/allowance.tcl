@@ -4,7 +4,7 @@ namespace eval rfc::allowance {
     variable root [file dirname [file dirname $here]]
 
     variable config blocks/lna/allowance.toml
-    variable benches {ac noise op}
+    variable benches {ac noise op wake}
     variable jobs 2
 
     # the eleven corners of signoff/lna.limits.toml and the crossings of blocks/lna/allowance.toml
@@ -21,11 +21,13 @@ namespace eval rfc::allowance {
         lg2_step_db ac least
         lg1_current_ratio op both
         lg2_current_ratio op both
+        settle_ns wake greatest
+        tran_s wake greatest
     }
 
     # margins of the schematic with junctions and allowance
-    variable corner_margins {s11_db {max -11} nf_db {max 4.2} gain_db {min 16} idd_ma {max 3.7}}
-    variable crossing_margins {s11_db {max -10.3} nf_db {max 4.4} gain_db {min 15}}
+    variable corner_margins {s11_db {max -11} nf_db {max 4.2} gain_db {min 16} idd_ma {max 3.7} settle_ns {max 180}}
+    variable crossing_margins {s11_db {max -10.3} nf_db {max 4.4} gain_db {min 15} settle_ns {max 180}}
 
     # HG current of the fixed-seed mismatch samples at tt, row idd_mc of the limits
     variable samples 30
@@ -191,7 +193,7 @@ proc rfc::allowance::margin_lines {table labels margins set_name} {
         if {!$met} {
             incr missed
         }
-        append text [format "%-10s %-7s %s %-5s worst %s at %s, %s\n" $set_name $figure $words $limit \
+        append text [format "%-10s %-9s %s %-5s worst %s at %s, %s\n" $set_name $figure $words $limit \
             $value $label [expr {$met ? "met" : "missed"}]]
     }
     return [list $text $missed]
@@ -215,7 +217,7 @@ proc rfc::allowance::mismatch_line {values} {
         set deviation [expr {max($deviation, 100.0 * abs($value - $mean) / $mean)}]
     }
     set met [expr {$deviation <= $deviation_pct}]
-    set text [format "mismatch   idd_ma  within %s %% of the mean over %d samples at %s: mean %.5g, least %s, greatest %s, largest deviation %.3f %%, %s\n" \
+    set text [format "mismatch   idd_ma    within %s %% of the mean over %d samples at %s: mean %.5g, least %s, greatest %s, largest deviation %.3f %%, %s\n" \
         $deviation_pct [llength $values] $sample_corner $mean $least $greatest $deviation [expr {$met ? "met" : "missed"}]]
     return [list $text [expr {!$met}]]
 }
@@ -278,8 +280,9 @@ proc rfc::allowance::simulate {netlist work} {
     variable config
     variable benches
     variable jobs
-    variable samples
-    set command [list signoff sim $config {*}$benches --schematic --samples $samples -j $jobs \
+    # No --samples, because signoff sim would then give every bench without a sampled row,
+    # wake too, its own mismatch runs at tt. The idd_mc row draws its 30 samples itself.
+    set command [list signoff sim $config {*}$benches --schematic -j $jobs \
         -D netlist=[shown $netlist] --out [shown [file join $work signoff]]]
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {

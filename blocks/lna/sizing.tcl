@@ -1265,8 +1265,11 @@ proc rfc::lna::main {arguments} {
     } else {
         set point $recentred_point
         check_point $point
-        if {[replica_ratio $point] != [dict get $point replica_ratio]} {
-            error "sizing: the re-centred point's replica ratio [dict get $point replica_ratio] is not the largest whole one, [replica_ratio $point]"
+        set ratio [dict get $point replica_ratio]
+        foreach key {mp_fingers_unit header_fingers_unit} {
+            if {4 * [dict get $point $key] % $ratio} {
+                error "sizing: the re-centred point's replica ratio $ratio leaves no whole copy of $key"
+            }
         }
     }
     set bias_sizing [bias_sizing $point]
@@ -1311,12 +1314,14 @@ namespace eval rfc::lna {
     # (make allowance), because those decide S11 and NF more closely than the model does.
     # Against the sweep's base it has Cb and Cin raised, Mp and Mc narrowed, the header at
     # l = 1 um for the mismatch of its copy, a cascode-gate switch of 16 fingers with 4 pF on
-    # vcas, one nfet LG switch and 10 % more current. The model reports on it; the sweep is reported with --sweep.
+    # vcas, one nfet LG switch and 10 % more current. For the wake, Cp is 0.75 pF with RB of
+    # 8 um, and the replica ratio is 32, so the replica sink removes the headers' gate charge
+    # twice as fast. The model reports on it; the sweep is reported with --sweep.
     variable recentred_point {
         current_ma 3.52 mn_fingers_unit 56 mp_fingers_unit 32 mc_fingers_unit 32 w 2 l 0.15 lp 0.15
-        header_fingers_unit 96 header_l 1 replica_ratio 64
-        rf_segments 6 lg1_segments 8 lg2_segments 10 rf_length_um 2 rb_length_um 4
-        cin_pf 20 cp_pf_unit 1.25 cb_pf_unit 6 load_ff 100 feed_ohm 1.0
+        header_fingers_unit 96 header_l 1 replica_ratio 32
+        rf_segments 6 lg1_segments 8 lg2_segments 10 rf_length_um 2 rb_length_um 8
+        cin_pf 20 cp_pf_unit 0.75 cb_pf_unit 6 load_ff 100 feed_ohm 1.0
         lg_nfet_fingers 56 lg_pfet_fingers 0 vcas_pf 4 gc_switch_fingers 16
     }
 }

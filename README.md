@@ -23,9 +23,10 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make views` | copies the built views over views/, to be committed after a generator change |
 | `make lna` | writes the LNA's SPICE view, xschem symbol and viewing schematic (views/spice/lna.spice, views/sym/lna.sym, blocks/lna/lna.sch) from blocks/lna/lna.sizing |
 | `make sizing` | reruns the LNA sizing (blocks/lna/sizing.tcl): blocks/lna/lna.sizing from the point it holds, and the nodal model's report on it in build/lna/sizing_report.txt; `tclsh blocks/lna/sizing.tcl --sweep FILE` reports the model's own pick instead and writes no sizing |
-| `make lna-state` | the LNA's DC state after a long power-down (benches/lna_pd_state.ic), where the wake bench starts |
+| `make lna-state` | the LNA's DC state after a long power-down (benches/lna_pd_state.ic); the wake bench reaches the same state from its own operating point with every enable low |
 | `make couplings` | extracts one 8-finger row of each LNA array kind with `signoff extract` and writes the couplings inside it to blocks/lna/array_couplings.txt, which the allowance wrapper scales by each device's rows |
-| `make allowance` | the ac, noise and op benches on the LNA schematic with the wiring allowance (build/lna/lna_allowance.spice) at the eleven corners and the crossings, and the HG current over 30 mismatch samples at tt, held to the schematic's margins in build/lna/allowance.txt (a missed margin fails the run only with `tclsh blocks/lna/allowance.tcl --strict`) |
+| `make allowance` | the ac, noise, op and wake benches on the LNA schematic with the wiring allowance (build/lna/lna_allowance.spice) at the eleven corners and the crossings, and the HG current over 30 mismatch samples at tt, held to the schematic's margins in build/lna/allowance.txt (a missed margin fails the run only with `tclsh blocks/lna/allowance.tcl --strict`) |
+| `make wake-plot` | runs the wake bench at tt and at the corner CORNER (sf_hot unless given, as in `make wake-plot CORNER=ss_cold`) and plots the gain of rf_out per RF cycle against the .ac gain and its 1 dB window, with pb, g, bias_en and slice_en, in build/lna/wake_tt.png and build/lna/wake_CORNER.png. It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install |
 | `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) and the passives, junctions and switches per corner and crossing, in build/charact/ |
 | `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
 | `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built cell |
@@ -49,7 +50,7 @@ The cells of the catalogue, their extracted figures and the resistor and MiM val
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and signoff/lna.toml. The LNA has no layout yet, so signoff/lna.toml holds its schematic (views/spice/lna.spice) to the rows through the op, pd, ac and noise benches (benches/op.sp, pd.sp, ac.sp, noise.sp), and plants the faults of the specification as patches of blocks/lna/lna.sizing (tests/faults/). The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
+The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and signoff/lna.toml. The LNA has no layout yet, so signoff/lna.toml holds its schematic (views/spice/lna.spice) to the rows through the op, pd, ac, noise and wake benches (benches/op.sp, pd.sp, ac.sp, noise.sp, and wake.sp with its settling script benches/settle.py), and plants the faults of the specification as patches of blocks/lna/lna.sizing (tests/faults/). The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
 
 The limits and the pending list are locked. signoff/*.limits.toml are copies of the locked files, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
