@@ -55,7 +55,7 @@ The block takes 20 uA at ibias. An nfet mirror sinks the branch currents:
 the header replica (a copy of Sh over a copy of Mp, with the diode connection
 taken below the Mp copy, so the copy of Sh sits at the core's VSD), the pb
 generator and the vcas stack. The slice current is the replica current times
-the replica ratio (64). bias_en low opens the ibias path, pulls the mirror
+the replica ratio (32). bias_en low opens the ibias path, pulls the mirror
 gate to vss and every header gate to vdd, so power-down leaves only leakage.
 
 Modes
