@@ -130,6 +130,9 @@ def settle(table, target_db, frequency=FREQUENCY, window_db=WINDOW_DB):
     cycles = int((times[-1] - times[0]) / period)
     if cycles < 2:
         raise Refused("the run holds fewer than two RF cycles")
+    # a steady tone has a cycle amplitude of half the source's span; a ramp or a DC level
+    # fits to almost nothing and is refused here rather than through the end check
+    span = max(table["v(src)"]) - min(table["v(src)"])
     last_bad = None
     last_gain = None
     position = {"v(src)": 0, "v(rf_out)": 0}
@@ -140,8 +143,9 @@ def settle(table, target_db, frequency=FREQUENCY, window_db=WINDOW_DB):
         for name in position:
             samples, position[name] = interpolate(times, table[name], at, position[name])
             amplitudes[name] = amplitude(samples, step, period)
-        if amplitudes["v(src)"] <= 0:
-            raise Refused(f"no source tone in the cycle from {begin * 1e9:.3f} ns")
+        if amplitudes["v(src)"] <= 0 or amplitudes["v(src)"] < 0.25 * span:
+            raise Refused(f"no source tone in the cycle from {begin * 1e9:.3f} ns "
+                          f"({amplitudes['v(src)']:.3g} V against a span of {span:.3g} V)")
         gain = amplitudes["v(rf_out)"] / (amplitudes["v(src)"] / 2)
         last_gain = 20 * math.log10(gain) if gain > 0 else -math.inf
         if abs(last_gain - target_db) > window_db:

@@ -1260,7 +1260,6 @@ proc rfc::lna::main {arguments} {
         foreach {mode target} {lg1 7 lg2 12} {
             dict set point ${mode}_segments [lindex [lg_segments $directory $point $corners $mode $target] 0]
         }
-        set given $sweep_report
         set report_path $sweep_report
     } else {
         set point $recentred_point
@@ -1289,7 +1288,7 @@ proc rfc::lna::main {arguments} {
     puts $f $text
     close $f
     puts $text
-    if {[info exists given]} {
+    if {[info exists given] || [info exists sweep_report]} {
         puts "sizing: wrote $report_path"
         return
     }

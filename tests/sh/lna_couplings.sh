@@ -27,6 +27,19 @@ for input in couplings_garbled.spice no_such_file.spice; do
     fi
 done
 
+# ALLOWANCE WITH AN LG PFET
+# the extraction holds no pfet switch row, so the wrapper must refuse rather than leave it out
+sed 's/^lg_pfet_fingers 0$/lg_pfet_fingers 16/' "$root/blocks/lna/lna.sizing" >"$work/pfet.sizing"
+if ! grep -q '^lg_pfet_fingers 16$' "$work/pfet.sizing"; then
+    fail refuses_lg_pfet "blocks/lna/lna.sizing has no line lg_pfet_fingers 0 to change"
+elif out=$(tclsh "$root/blocks/lna/schematic.tcl" --sizing "$work/pfet.sizing" --allowance "$work/pfet.spice" 2>&1); then
+    fail refuses_lg_pfet "wrote an allowance netlist: $out"
+elif [[ $out == *"no couplings for an LG pfet"* && ! -e $work/pfet.spice ]]; then
+    pass refuses_lg_pfet
+else
+    fail refuses_lg_pfet "wrong refusal: $out"
+fi
+
 # REBUILT TABLE
 # the committed table against a fresh extraction of the same rows
 if bash "$script" --out "$work/array_couplings.txt" >"$work/rebuild.log" 2>&1; then

@@ -26,7 +26,7 @@ if ! command -v python3 >/dev/null || [[ ! -s $settle ]]; then
     for name in rise fall rise_ramp fall_ramp again_big_first again_small_first end_low_in end_high_in \
         end_low_out end_high_out signoff_dir garbled_value garbled_row garbled_bytes empty header_only missing \
         no_target target_no_number target_nan times_not_rising no_wake_edge bias_en_always_high no_tone \
-        no_tone_dc no_trantime garbled_trantime amplitude_hand real_run_tt; do
+        no_tone_dc no_tone_ramp no_trantime garbled_trantime amplitude_hand real_run_tt; do
         fail "$name" "not run: python3 or benches/settle.py is missing"
     done
     echo END
@@ -215,7 +215,7 @@ damaged bias_en_always_high
 awk 'NR > 1 { $6 = "1.8000000000e+00" } { print }' "$work/rise/wake.txt" >"$work/bias_en_always_high/wake.txt"
 refuses bias_en_always_high "bias_en never rises"
 
-# no tone: a source at zero, and one held at a DC level
+# no tone: a source at zero, one held at a DC level, and one that ramps
 damaged no_tone
 awk 'NR > 1 { $2 = "0.0000000000e+00" } { print }' "$work/rise/wake.txt" >"$work/no_tone/wake.txt"
 refuses no_tone "no source tone"
@@ -223,6 +223,10 @@ refuses no_tone "no source tone"
 damaged no_tone_dc
 awk 'NR > 1 { $2 = "5.0000000000e-01" } { print }' "$work/rise/wake.txt" >"$work/no_tone_dc/wake.txt"
 refuses no_tone_dc "no source tone"
+
+damaged no_tone_ramp
+awk 'NR > 1 { $2 = sprintf("%.10e", $1 * 1e6) } { print }' "$work/rise/wake.txt" >"$work/no_tone_ramp/wake.txt"
+refuses no_tone_ramp "no source tone"
 
 damaged no_trantime
 rm "$work/no_trantime/trantime.txt"
