@@ -8,7 +8,7 @@ LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/vie
 
 .PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance couplings wake-plot clean
 
-all: build/.views build/.lna gds
+all: build/.views build/.lna build/.lna_layout gds
 
 # views of every catalogue cell
 build/.views: $(SOURCES)
@@ -21,12 +21,24 @@ build/.lna: build/.views $(LNA)
 	tclsh blocks/lna/schematic.tcl --out build
 	touch $@
 
-gds: build/.views scripts/gds.tcl
+# The LNA layout (build/mag/lna.mag, flat), its LEF and the list of its rings. Magic exits 0
+# after a script error, so the generator's last line must be there too.
+build/.lna_layout: build/.views blocks/lna/layout.tcl blocks/lna/lna.sizing blocks/lna/schematic.tcl blocks/lna/bias.tcl $(SOURCES)
+	rm -f build/mag/lna.mag build/mag/lna.rings build/lef/lna.lef
+	$(MAGIC) blocks/lna/layout.tcl </dev/null >build/lna_layout.out 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || ! grep -q "^layout: lna written" build/lna_layout.out; then \
+		tail -n 20 build/lna_layout.out; \
+		exit 1; \
+	fi
+	touch $@
+
+gds: build/.views build/.lna_layout scripts/gds.tcl
 	rm -rf build/gds
 	$(MAGIC) scripts/gds.tcl
 
 # copy the built views over the committed ones
-views: build/.views build/.lna
+views: build/.views build/.lna build/.lna_layout
 	for kind in mag spice lef sym; do \
 		rm -f views/$$kind/*.$$kind; \
 		cp build/$$kind/*.$$kind views/$$kind/; \
@@ -59,15 +71,26 @@ sizing: build/charact/.tables
 tests: build/charact/.tables
 	tests/run
 
-# Ring closure and tap pitch, pins on the routing grid, centroids and dummies. Magic exits 0 after a
-# script error, so each check must also print its count line with no failure.
-check-layout: build/.views
+# Ring closure and tap pitch, pins on the routing grid, centroids and dummies, then the LNA's listed
+# rings and its pins at the cell edge. Magic exits 0 after a script error, so each check must also
+# print its count line with no failure.
+check-layout: build/.views build/.lna_layout
 	@for check in ring grid centroid; do \
 		$(MAGIC) lib/checks/$$check.tcl </dev/null >build/check-$$check.out 2>&1; \
 		status=$$?; \
 		grep "^$$check: " build/check-$$check.out; \
 		if [ $$status -ne 0 ] || ! grep -q "^$$check: [1-9][0-9]* cells checked, 0 failed$$" build/check-$$check.out; then \
 			tail -n 5 build/check-$$check.out; \
+			exit 1; \
+		fi; \
+	done
+	@for check in ring:rings grid:cells; do \
+		name=$${check%%:*}; \
+		RFC_BLOCK=lna $(MAGIC) lib/checks/$$name.tcl </dev/null >build/check-$$name-lna.out 2>&1; \
+		status=$$?; \
+		grep "^$$name: " build/check-$$name-lna.out; \
+		if [ $$status -ne 0 ] || ! grep -q "^$$name: [1-9][0-9]* $${check#*:} checked, 0 failed$$" build/check-$$name-lna.out; then \
+			tail -n 5 build/check-$$name-lna.out; \
 			exit 1; \
 		fi; \
 	done
@@ -93,7 +116,13 @@ CORNER = sf_hot
 wake-plot:
 	python3 benches/wake_plot.py --corner $(CORNER)
 
-test: all tests check-layout signoff
+# Each stage prints its wall time, and the first stage to fail stops the run.
+test:
+	@bash scripts/stage.sh build $(MAKE) --no-print-directory all
+	@bash scripts/stage.sh tests $(MAKE) --no-print-directory tests
+	@bash scripts/stage.sh check-layout $(MAKE) --no-print-directory check-layout
+	@bash scripts/stage.sh signoff-primitives signoff run signoff/primitives.toml
+	@bash scripts/stage.sh signoff-lna signoff run signoff/lna.toml
 
 clean:
 	rm -rf build

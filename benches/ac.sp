@@ -1,4 +1,4 @@
-* LNA gain and S11 from 0.7 to 1.1 GHz in HG, LG1 and LG2
+* LNA gain at 915 MHz and S11 from 0.8 to 1.0 GHz in HG, gain in LG1 and LG2
 
 .param vdd=1.8
 
@@ -36,24 +36,26 @@ let high = v(vdd)
 set high = $&high
 
 * HG
-* 81 points, 5 MHz apart: 41 in the band and one at 915 MHz
-ac lin 81 0.7e9 1.1e9
-let gain = db(v(rf_out) / (v(src) / 2))
+* Nine points 25 MHz apart across the band for S11 and one at 915 MHz for the gain.
+* Each point of the extracted netlist costs about a second, so the sweep is kept short.
+ac lin 9 0.8e9 1.0e9
 let zin = v(rf_in) * 50 / (v(src) - v(rf_in))
 let s11 = db((zin - 50) / (zin + 50))
-meas ac hg_gain find gain at=915e6
 meas ac hg_s11 max s11 from=0.8e9 to=1.0e9
-echo "gain_db = $&hg_gain"
 echo "s11_db = $&hg_s11"
+ac lin 1 915e6 915e6
+let gain = db(v(rf_out) / (v(src) / 2))
+let hg_gain = mean(gain)
+echo "gain_db = $&hg_gain"
 set hg = $&hg_gain
 
 * LG1: slices 0 and 1, RF_LG1 switched in
 alter vslice2 dc = 0
 alter vlg1 dc = $high
 op
-ac lin 81 0.7e9 1.1e9
+ac lin 1 915e6 915e6
 let gain = db(v(rf_out) / (v(src) / 2))
-meas ac lg1_gain find gain at=915e6
+let lg1_gain = mean(gain)
 let lg1_step = $hg - lg1_gain
 echo "lg1_step_db = $&lg1_step"
 
@@ -62,9 +64,9 @@ alter vslice1 dc = 0
 alter vlg1 dc = 0
 alter vlg0 dc = $high
 op
-ac lin 81 0.7e9 1.1e9
+ac lin 1 915e6 915e6
 let gain = db(v(rf_out) / (v(src) / 2))
-meas ac lg2_gain find gain at=915e6
+let lg2_gain = mean(gain)
 let lg2_step = $hg - lg2_gain
 echo "lg2_step_db = $&lg2_step"
 .endc

@@ -79,18 +79,77 @@ in HG its off capacitance loads rf_out and, through the bank, g.
 Ports
 -----
 
-==============  =========  ===============================================
-Pin             Direction  Description
-==============  =========  ===============================================
-rf_in           input      RF input, 50 ohm source, DC-blocked by Cin
-rf_out          output     RF output, 100 fF load, 0.7 to 0.87 V DC when on
-ibias           input      20 uA reference current
-bias_en         input      1.8 V logic, high enables the bias
-slice_en[2:0]   input      1.8 V logic, high enables slice k
-lg[1:0]         input      1.8 V logic, lg[1] switches RF_LG1, lg[0] RF_LG2
-vdd             supply     1.8 V
-vss             supply     ground, substrate
-==============  =========  ===============================================
+==============  =========  ============  ======================================
+Pin             Direction  Layer, edge   Description
+==============  =========  ============  ======================================
+rf_in           input      met3, left    RF input, 50 ohm source, DC-blocked by
+                                         Cin
+rf_out          output     met4, top     RF output, 100 fF load, 0.7 to 0.87 V
+                                         DC when on
+ibias           input      met4, bottom  20 uA reference current
+bias_en         input      met4, bottom  1.8 V logic, high enables the bias
+slice_en[2:0]   input      met4, bottom  1.8 V logic, high enables slice k
+lg[1:0]         input      met4, bottom  1.8 V logic, lg[1] switches RF_LG1,
+                                         lg[0] RF_LG2
+vdd             supply     met4, top     1.8 V
+vss             supply     met4, bottom  ground, substrate
+==============  =========  ============  ======================================
+
+Every pin is centred on the sky130hd track of its layer within one track of
+the cell's edge, which ``make check-layout`` proves.
+
+Layout
+------
+
+blocks/lna/layout.tcl draws views/mag/lna.mag, a flat cell, from
+blocks/lna/lna.sizing with the library's mos_array islands, res_string and
+mim_array cells and rings (``make`` writes build/mag/lna.mag, its LEF and
+build/mag/lna.rings, and ``make views`` copies the .mag and the LEF over the
+committed ones). Each MOS device is a row of islands of at most 8 fingers on
+shared tap columns, with its drain and source buses run over every island
+and its gate buses joined across the columns, which is the drawing that the
+schematic's junctions assume. Devices whose source is their body (Mn, Sh,
+the bias mirror and the header replica) carry one dummy finger at each end of
+every island. Mp, its replica, Mc and the switches carry none, because a
+dummy tied to the body would be an off device between the body and the
+source net that the schematic does not hold.
+
+The cell is built in tiers from the bottom up:
+
+- the bias: the mirror and the short devices (the ibias switches, the vcas
+  replica and the n half of the enable logic) in one ptap ring, a channel,
+  and the p half of the logic with the pb generator and the vcas source in an
+  nwell ring, with res_cas and res_pb beside them;
+- the four unit slices, one tier each: Cp (3 units, top plate on g), then Mn
+  below Mc with the unit's cascode-gate and header switches above them in a
+  ptap ring, RB, and the four header rows below Mp with the p switches above
+  them in an nwell ring, then Cb (24 units) in a column of its own;
+- the banks: RF_HG, RF_LG1 and RF_LG2 left of the rf_out trunk and the two LG
+  switches right of it in a ptap ring.
+
+Cin (80 units) fills the left edge, with rf_in on its bottom plate. Unit 0
+holds both replicas: the header replica at the end of the first header row,
+on the headers' vdd bus, and the Mp replica in Mp's row behind a diffusion
+break. One outer ptap ring encloses the block.
+
+Terminals rise from via stacks on their buses on met4 columns to the met3
+tracks of the channel above or below their tier, one track per net, and a
+corridor of met4 risers right of the p groups joins the channels. g reaches
+the Mn gates through a met3 plate over each Mn row, fed from a 4 um met4
+trunk left of the units, beside which a 4 um vss riser takes the Mn sources'
+return. Cin's top plate is bridged on every row to a met4 spine that the Cp
+exits join to the g trunk. rf_out runs on the tier channels to a met4 trunk
+between the n and p groups, which continues up through the bank tier to its
+pin. The banks take g on their top straps from the channel above them and
+rf_out and their bank nodes on the channel below, so g and rf_out stay a
+tier apart and never cross. The RF bank joins g through one via stack, which
+the fault feedback_contact_open leaves out.
+
+The plan put the trunks on met3 and rf_out on the right edge. We moved both
+trunks to met4 so that the tracks pass under them, and rf_out to the top edge
+because a wire to the right edge would have crossed the risers and Cb. Cb sits
+in its own column and not over the p groups, whose routing uses met3 and met4
+over them, which is most of the gap between the area and its target.
 
 Benches
 -------

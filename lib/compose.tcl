@@ -5,6 +5,11 @@ proc rfc::island {name params} {
     return [mos_array $name $params 1]
 }
 
+# an island whose tap columns are tied by the block's ring, with met3 left free over it
+proc rfc::bare_island {name params} {
+    return [mos_array $name $params 1 0]
+}
+
 proc rfc::place {cell x y} {
     box values $x $y $x $y
     getcell $cell child 0 0 parent $x $y

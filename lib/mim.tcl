@@ -167,7 +167,13 @@ proc rfc::mim_array {name params} {
         pin b m1 {*}[dict get $ring_info pin] $pin_side 3
     }
 
-    return [dict create ports $ports devices $devices ring $ring_info]
+    # what a block needs to route to the array, in internal units of its own cell
+    set geometry [dict create top [list $x_exit $y_top] bot [list $x_bot $y_bot] \
+        columns $cap_x0 rows $cap_y0 unit [list $W $L] plate [list $plate_x $plate_y] \
+        sheet [list [expr {$left - $bottom_over}] [expr {$y_bot - $exit_half}] \
+            [expr {$right + $bottom_over}] [expr {$top + $bottom_over}]] \
+        exit_half $exit_half]
+    return [dict create ports $ports devices $devices ring $ring_info geometry $geometry]
 }
 
 # 1 when unit (c, r) of the full grid is a real unit, 0 for a dummy

@@ -60,7 +60,7 @@ proc rfc::mos_column_net {c dummies fingers} {
     return [expr {(($c - $dummies) % 2) == 0 ? "s" : "d"}]
 }
 
-proc rfc::mos_array {name params {island 0}} {
+proc rfc::mos_array {name params {island 0} {strap 1}} {
     variable mos_layers
     variable gate_bar
     check_mos_array $params
@@ -267,19 +267,23 @@ proc rfc::mos_array {name params {island 0}} {
         # met3 strap joins the two tap columns, which would otherwise meet only in the well.
         # Its via stack sits one met1 track above the body pin, because a label on a via
         # is saved on the via layer and the pin would then have no single routing layer.
+        # A block that ties its islands' columns to a ring of its own leaves the strap out
+        # and keeps met3 over the island for its routing.
         set ys [expr {$yb + [iu 0.34]}]
-        set c150 [iu 0.15]
-        set c130 [iu 0.13]
-        set c140 [iu 0.14]
-        set c165 [iu 0.165]
-        set c230 [iu 0.23]
-        foreach x [list $xl $xr] {
-            rect m1 [expr {$x - $c130}] [expr {$ys - $c165}] [expr {$x + $c130}] [expr {$ys + $c165}]
-            rect m2 [expr {$x - $c150}] [expr {$ys - $c230}] [expr {$x + $c150}] [expr {$ys + $c230}]
-            rect via1 [expr {$x - $c130}] [expr {$ys - $c130}] [expr {$x + $c130}] [expr {$ys + $c130}]
-            rect via2 [expr {$x - $c140}] [expr {$ys - $c140}] [expr {$x + $c140}] [expr {$ys + $c140}]
+        if {$strap} {
+            set c150 [iu 0.15]
+            set c130 [iu 0.13]
+            set c140 [iu 0.14]
+            set c165 [iu 0.165]
+            set c230 [iu 0.23]
+            foreach x [list $xl $xr] {
+                rect m1 [expr {$x - $c130}] [expr {$ys - $c165}] [expr {$x + $c130}] [expr {$ys + $c165}]
+                rect m2 [expr {$x - $c150}] [expr {$ys - $c230}] [expr {$x + $c150}] [expr {$ys + $c230}]
+                rect via1 [expr {$x - $c130}] [expr {$ys - $c130}] [expr {$x + $c130}] [expr {$ys + $c130}]
+                rect via2 [expr {$x - $c140}] [expr {$ys - $c140}] [expr {$x + $c140}] [expr {$ys + $c140}]
+            }
+            rect m3 [expr {$xl - $c165}] [expr {$ys - $c165}] [expr {$xr + $c165}] [expr {$ys + $c165}]
         }
-        rect m3 [expr {$xl - $c165}] [expr {$ys - $c165}] [expr {$xr + $c165}] [expr {$ys + $c165}]
         set outline [bbox_union $core [list [expr {$xl - $tap_half}] [expr {$y0 - $c120}] [expr {$xr + $tap_half}] [expr {$y1 + $c120}]]]
         if {[dict get $lay well] ne ""} {
             rect nwell {*}[grow [list [expr {$xl - $tap_half}] [expr {$y0 - $c120}] [expr {$xr + $tap_half}] [expr {$y1 + $c120}]] [iu [r difftap.10]]]
@@ -329,7 +333,7 @@ proc rfc::mos_array {name params {island 0}} {
     # What a block that places this array as an island needs to route to it, in
     # internal units of the array's own cell.
     set strap_y {}
-    if {$tap_columns ne ""} {
+    if {$tap_columns ne "" && $strap} {
         set strap_y $ys
     }
     set geometry [dict create \

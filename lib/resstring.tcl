@@ -171,5 +171,7 @@ proc rfc::res_string {name params} {
     }
     set ports [lmap pin $pins {lindex $pin 0}]
     lappend ports b
-    return [dict create ports $ports devices $devices ring $ring_info]
+    set geometry [dict create straps $pins core $core columns [list $left $right] \
+        real [lrange $xs $D [expr {$D + $F - 1}]] pitch $pitch]
+    return [dict create ports $ports devices $devices ring $ring_info geometry $geometry]
 }
