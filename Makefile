@@ -6,7 +6,7 @@ CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_
 
 LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-.PHONY: all views gds test tests check-layout signoff charact sizing lna lna-state allowance couplings wake-plot clean
+.PHONY: all views gds test tests check-layout signoff signoff-extracted charact sizing lna lna-state allowance couplings wake-plot clean
 
 all: build/.views build/.lna build/.lna_layout gds
 
@@ -98,6 +98,11 @@ check-layout: build/.views build/.lna_layout
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/lna.toml
+	signoff run signoff/lna_schematic.toml
+
+# every row on the LNA layout's extraction at the eleven corners, which CI has no time for
+signoff-extracted: all
+	signoff run signoff/lna_extracted.toml
 
 # the LNA's DC state after a long power-down, where the wake bench starts
 lna-state:
@@ -123,6 +128,7 @@ test:
 	@bash scripts/stage.sh check-layout $(MAKE) --no-print-directory check-layout
 	@bash scripts/stage.sh signoff-primitives signoff run signoff/primitives.toml
 	@bash scripts/stage.sh signoff-lna signoff run signoff/lna.toml
+	@bash scripts/stage.sh signoff-lna-schematic signoff run signoff/lna_schematic.toml
 
 clean:
 	rm -rf build

@@ -11,8 +11,9 @@ from a second review.
 The LNA's sizing (blocks/lna/sizing.tcl) covers rows R3 to R6, R8, R10,
 R14 and R15 with lines of its report, and the op, pd, ac and noise benches
 and the two spec faults have run on the LNA schematic (rows R1, R3 to R6, R8
-and R10). The wake bench, the layout, the sequencer and the charge pump are
-not built yet, so the other runs named in rows R1 to R11 have not been run. R12 was found on the
+and R10). The wake bench and the layout exist, the layout's rows are measured
+after extraction outside CI, and the sequencer and the charge pump are not
+built yet, so the runs through them named in rows R1 to R11 have not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -23,7 +24,8 @@ over the catalogue. R17 and R18 were found while the pair, mirror and slice
 generators were brought up, by ``signoff run signoff/primitives.toml`` (drc)
 and by the ring check on the new cells, and R19 by the pair bench in that run.
 R20 was found by the MiM bench while the array generator was brought up.
-R21 to R29 come from the review of the layout plan and of the crossings, and
+R21 to R29 come from the review of the layout plan and of the crossings, the
+first layout answered R24, R25 and R27, and
 R35 was found while the sizing was re-centred against them.
 
 .. list-table::
@@ -212,8 +214,9 @@ R35 was found while the sizing was re-centred against them.
        20 ps within 0.1 %). The wake run ends at 300 ns, and IIP3 starts
        from the operating point with at most 30 ns of settling before its
        100 ns window. Each transient bench prints its own ngspice time.
-     - CI wall time at each landing and the bench times in the run logs.
-       Not run yet.
+     - CI wall time at each landing (``make test`` prints each stage's) and
+       the bench times in the run logs. On the extracted LNA one run costs
+       minutes (row R25).
    * - R14
      - Extraction costs gain and current. Against the schematic (5.03 mA,
        12.69 dB), "c" gave 4.84 mA and 12.38 dB and "rc" 4.26 mA and
@@ -228,7 +231,9 @@ R35 was found while the sizing was re-centred against them.
      - Sizing report, lines "allowance held for extraction" (4.06 dB of
        gain and 0.28 dB of NF beyond the allowance at the worst corners). The
        header replica is built from Sh's and Mp's unit fingers. op and ac rows
-       after extraction: not run yet.
+       after extraction (signoff/lna_extracted.toml of 2026-12-23): HG current
+       3.648 mA at ff_hot against 3.661 mA on the schematic, gain 17.14 dB at
+       ff_hot against 19.68 dB.
    * - R15
      - Gate feed. In one row of 120 fingers the gate bus is a single
        0.32 um met2 strap about 250 um long. Its extracted resistance from
@@ -241,8 +246,11 @@ R35 was found while the sizing was re-centred against them.
        feed stays under 1 ohm. The sizing's gate-resistance share counts the
        feed as drawn.
      - Sizing report, lines "gate resistance" (1 ohm of feed counted on Mn
-       and Mp, share 0.036 of F - 1 at ss 85 C). noise row after extraction:
-       not run yet.
+       and Mp, share 0.036 of F - 1 at ss 85 C). The layout feeds each Mn row
+       through a met3 plate over both gate buses from a 4 um trunk. Shorting
+       every extracted resistance of g at ss_hot moved NF from 5.11 to
+       5.10 dB (ngspice on the netlist of signoff/lna_extracted.toml of
+       2026-12-23).
    * - R16
      - On every MOS array without a ring, the body pin b was labelled on
        the via stack of the met3 strap that joins the two tap columns.
@@ -357,9 +365,25 @@ R35 was found while the sizing was re-centred against them.
      - The schematic is written as four unit slices, slice 2 being two units
        that share only their enables, each with its own Sh, Cb, Mp, Cp, RB,
        Mc, Mn, x, sp, pg, hb, gc and switches.
-     - lvs of signoff/lna.toml once the layout exists; not run yet. The op
-       bench prints the shift of all four pg nets between HG and LG2
-       (tests/sh/lna_benches.sh holds it under 10 mV).
+     - lvs of signoff/lna.toml passes with device sizes on the layout of
+       2026-12-23, which draws four unit slices. The op bench prints the shift
+       of all four pg nets between HG and LG2 (tests/sh/lna_benches.sh holds
+       it under 10 mV), which on the extraction needs the pg nets labelled in
+       the layout.
+   * - R25
+     - Scaled from R13 by device count, one 300 ns wake run on the extracted
+       LNA was put at about 290 s, eleven corners at about 53 core-minutes,
+       which with IIP3 would take CI near 80 minutes on 2 cores.
+     - high
+     - The first extracted layout times one wake run before anything is
+       planned on it; runs stop when the row is decided, and the step limit
+       rises only while the amplitude holds within 0.1 dB of a 20 ps run.
+     - The wake run on the extraction at tt did not end within signoff's
+       30 minutes (signoff sim of 2026-12-23), and the whole extracted run of
+       op, pd, ac and noise took 156 core-minutes. CI therefore holds the
+       layout's checks and the schematic's rows, and signoff/lna_extracted.toml
+       runs outside it (doc/lna.rst, CI budget). The ac bench was cut to the
+       ten points that give its worst figures.
    * - R26
      - The allowance left out the couplings inside the arrays and the MiM
        plates. Each off LG switch finger couples about 0.3 fF from rf_out to
@@ -374,6 +398,15 @@ R35 was found while the sizing was re-centred against them.
        8-finger row from drain to source (0.34 fF per finger, Mp 44 fF in
        all at the re-centred point) and puts 3.5 fF per Mn row on g; the
        parasitic report after layout is not built yet.
+   * - R27
+     - A replica drawn inside Mp's array shares no strip with Mp, so
+       continuous diffusion would put an extra pfet between two nets, which
+       LVS keeps.
+     - medium
+     - The Mp replica sits in Mp's row behind a diffusion break.
+     - lvs of signoff/lna.toml of 2026-12-23 passes. The replica carries no
+       end dummies, because a dummy tied to the body would be an off pfet from
+       vdd to sp_replica that the schematic does not hold.
    * - R28
      - The feedback resistance moves with the MOS corner and the R corner.
        With junctions and the allowance, S11 at ff 85 C with R and C high

@@ -260,7 +260,7 @@ Every margin of the eleven corners is met: S11 -13.99 dB at ff_hot, NF
 30 mismatch samples at tt the HG current runs from 3.483 to 3.735 mA about a
 mean of 3.610 mA, 3.52 % at most from it.
 
-Without the allowance, from ``signoff run signoff/lna.toml`` of 2026-12-23
+Without the allowance, from the signoff run of the schematic of 2026-12-23 (then in signoff/lna.toml, now signoff/lna_schematic.toml)
 (the rows signoff holds the schematic to):
 
 =================  =========  ========  =======  ========  ========  ========
@@ -341,7 +341,7 @@ tests/sh/lna_wake.sh holds it to synthetic envelopes of known settling, rising
 and falling, with a drift on rf_out. ``make wake-plot`` draws the per-cycle
 gain, pb, g and the enables at tt and at a second corner (build/lna/).
 
-From ``signoff run signoff/lna.toml`` (schematic) and ``make allowance``
+From the signoff run of the schematic (then signoff/lna.toml) and ``make allowance``
 (with the allowance), 2026-12-23:
 
 =================  ==================  ==================
@@ -378,7 +378,8 @@ Faults
 
 The faults of the specification are patches of blocks/lna/lna.sizing in
 tests/faults/, and each build writes the netlist again from the patched file.
-Figures are from ``signoff run signoff/lna.toml`` of 2026-12-23 and, where a
+Figures are from the signoff run of the schematic of 2026-12-23 (then
+signoff/lna.toml, now signoff/lna_schematic.toml) and, where a
 row holds under the fault, from ``signoff sim`` of the patched sizing at the
 eleven corners on the same day.
 
@@ -405,3 +406,58 @@ that the replica copies stay whole devices. The header still sets the slice
 current, so the devices run at twice the density and gm falls by less than
 half. The plan's fault table assumed the current would halve with the
 fingers, which was true of the Mp-mirror bias it had then.
+
+The two faults of the layout are patches of blocks/lna/layout.tcl in
+signoff/lna.toml. feedback_contact_open leaves out the via stack from the RF
+bank to g, and LVS finds g split in two, with the RF_HG segments on a net of
+their own. output_gate_short joins the rf_out track under the banks to the g
+track above them with a met4 column, and LVS finds g merged into rf_out. Both
+are caught (``signoff run signoff/lna.toml`` of 2026-12-23).
+
+After extraction
+----------------
+
+signoff/lna_extracted.toml runs the op, pd, ac and noise benches on the "rc"
+extraction of the layout at the eleven corners (``make signoff-extracted``).
+Figures from its run of 2026-12-23, beside the schematic's:
+
+==========================  ===================  ===================
+Row                         Schematic            Extracted
+==========================  ===================  ===================
+gain, at least 14 dB        19.68 dB, ff_hot     17.14 dB, ff_hot
+S11, at most -10 dB         -17.81 dB, ss_cold   -9.14 dB, ff_hot
+NF, at most 4.5 dB          3.72 dB, ss_hot      5.11 dB, ss_hot
+HG current, at most 4 mA    3.661 mA, ff_hot     3.648 mA, ff_hot
+power-down, at most 2 uA    0.40 uA, ff_hot      0.40 uA, ff_hot
+LG1 step (stretch, 6 dB)    6.93 dB, fs_cold     5.08 dB, fs_cold
+LG2 step (stretch, 10 dB)   11.74 dB, fs_cold    10.51 dB, fs_cold
+HG current, 30 samples      3.483 to 3.735 mA    3.457 to 3.697 mA
+area (stretch, 40000 um2)                        90228 um2
+==========================  ===================  ===================
+
+S11 misses at five corners and NF at every 85 C corner. The extraction puts
+about 430 fF on rf_out, against 60 fF of wiring in the allowance, and
+about 220 fF from g to vss, against 100 fF. On the extracted netlist at ss_hot,
+NF is 4.14 dB with every extracted resistance shorted and 4.27 dB with only
+those of vss shorted (ngspice on the netlist of the same run), so the return
+of the Mn sources is the largest single resistive share. In the first layout
+the vss return ran through the corridor on the right and the g feed through
+one exit of Cin, and NF at tt was 5.67 dB; the 4 um vss riser beside the g
+trunk, the Mn source taps at every free column and the spine on Cin took it
+to 4.35 dB. The wake row is not measured on the extraction (see below).
+
+CI budget
+---------
+
+One bench run on the extraction takes 20 to 30 s to read the netlist (about
+1600 devices and 53000 resistors) before it simulates. The ac bench at tt on
+the first layout took 4 min with 81 points per mode, so it was cut to nine points across the band
+for S11 and one at 915 MHz for each gain, which gives the schematic's worst
+figures exactly. The whole run of signoff/lna_extracted.toml took 22 min 46 s
+on 8 cores (156 core-minutes), and its ac bench alone 20 min on 2 cores. The
+wake bench on the extraction at tt did not end within signoff's 30 minutes,
+and a 20 ns stretch of it had not ended after 34 minutes on one core. A CI of
+60 minutes on 2 cores cannot hold this, so CI runs signoff/lna.toml (the
+layout's checks and faults) and signoff/lna_schematic.toml (the schematic's
+rows and the spec faults), and the extracted rows run outside it.
+

@@ -19,8 +19,8 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 
 | Command | What it does |
 |---|---|
-| `make` | draws every catalogue cell into build/ (mag, spice, lef, sym), writes build/gds/CELL.gds, and writes the LNA's views beside them |
-| `make views` | copies the built views over views/, to be committed after a generator change |
+| `make` | draws every catalogue cell into build/ (mag, spice, lef, sym), writes the LNA's schematic views beside them, draws the LNA layout (blocks/lna/layout.tcl: build/mag/lna.mag, build/lef/lna.lef and the list of its rings, build/mag/lna.rings), and writes build/gds/CELL.gds for every .mag |
+| `make views` | copies the built views over views/, the LNA's .mag and LEF among them, to be committed after a generator change |
 | `make lna` | writes the LNA's SPICE view, xschem symbol and viewing schematic (views/spice/lna.spice, views/sym/lna.sym, blocks/lna/lna.sch) from blocks/lna/lna.sizing |
 | `make sizing` | reruns the LNA sizing (blocks/lna/sizing.tcl): blocks/lna/lna.sizing from the point it holds, and the nodal model's report on it in build/lna/sizing_report.txt; `tclsh blocks/lna/sizing.tcl --sweep FILE` reports the model's own pick instead and writes no sizing |
 | `make lna-state` | the LNA's DC state after a long power-down (benches/lna_pd_state.ic); the wake bench reaches the same state from its own operating point with every enable low |
@@ -29,8 +29,9 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make wake-plot` | runs the wake bench at tt and at the corner CORNER (sf_hot unless given, as in `make wake-plot CORNER=ss_cold`) and plots the gain of rf_out per RF cycle against the .ac gain and its 1 dB window, with pb, g, bias_en and slice_en, in build/lna/wake_tt.png and build/lna/wake_CORNER.png. It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install |
 | `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) and the passives, junctions and switches per corner and crossing, in build/charact/ |
 | `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
-| `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built cell |
-| `make test` | `make`, the tests, the layout checks, then `signoff run signoff/primitives.toml` and `signoff run signoff/lna.toml` |
+| `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built catalogue cell, then the ring check on every ring that build/mag/lna.rings lists (the outer ring and each group's, with every MOS device inside a group ring of its type) and the pin-grid check on the LNA, with every pin at the cell's edge |
+| `make test` | `make`, the tests, the layout checks, then `signoff run` on signoff/primitives.toml, signoff/lna.toml and signoff/lna_schematic.toml, printing the wall time of each stage (`stage NAME: N s`) |
+| `make signoff-extracted` | `signoff run signoff/lna_extracted.toml`: the op, pd, ac and noise rows of the LNA on the "rc" extraction of its layout at the eleven corners, which takes longer than CI allows |
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it. Widths and lengths must lie within the kit's model bins, and no cell may exceed 1000 um on a side (the Parameter bounds section of Primitive library).
 
@@ -50,7 +51,7 @@ The cells of the catalogue, their extracted figures and the resistor and MiM val
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and signoff/lna.toml. The LNA has no layout yet, so signoff/lna.toml holds its schematic (views/spice/lna.spice) to the rows through the op, pd, ac, noise and wake benches (benches/op.sp, pd.sp, ac.sp, noise.sp, and wake.sp with its settling script benches/settle.py), and plants the faults of the specification as patches of blocks/lna/lna.sizing (tests/faults/). The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
+The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and the LNA's configurations. The LNA has three, all of the locked signoff/lna.limits.toml. signoff/lna.toml (name lna-layout) holds the built layout to DRC, LVS with device sizes, its "rc" extraction, its LEF and the rebuilt views, and plants the two LVS faults as patches of blocks/lna/layout.tcl. signoff/lna_schematic.toml (lna-schematic) holds the schematic (views/spice/lna.spice) to the rows through the op, pd, ac, noise and wake benches (benches/op.sp, pd.sp, ac.sp, noise.sp, and wake.sp with its settling script benches/settle.py), and plants the spec faults as patches of blocks/lna/lna.sizing (tests/faults/). signoff/lna_extracted.toml (lna-extracted) runs the op, pd, ac and noise benches on the extraction. One extracted run takes minutes, so the last runs outside CI (`make signoff-extracted`), and its figures are in doc/lna.rst and signoff/pending. The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
 
 The limits and the pending list are locked. signoff/*.limits.toml are copies of the locked files, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
