@@ -65,7 +65,7 @@ proc rfc::lna_layout::conflict {layer box net {kind wire}} {
             if {!($x0 < $cx1 + $gap && $cx0 < $x1 + $gap && $y0 < $cy1 + $gap && $cy0 < $y1 + $gap)} continue
             if {$claim_net eq $net} {
                 if {$kind ne $claim_kind || $kind eq "wire"} continue
-                if {$kind eq "column" && $x0 == $cx0 && $x1 == $cx1} continue
+                if {$kind eq "column" && $x0 == $cx0 && $x1 == $cx1 && $y0 <= $cy1 && $cy0 <= $y1} continue
                 if {$kind eq "pad" && $box eq [list $cx0 $cy0 $cx1 $cy1]} continue
             }
             return [list $layer $cx0 $cy0 $cx1 $cy1 $claim_net]
@@ -151,9 +151,10 @@ proc rfc::lna_layout::free_column {net lo hi y y_end {prefer lo} {avoid {}}} {
     if {$prefer eq "hi"} {
         set candidates [lreverse $candidates]
     }
-    # a range narrower than the pitch may hold no track: its middle is tried
-    if {$parity eq ""} {
-        lappend candidates [expr {($lo + $hi) / 2}]
+    # when no track of the range is free, its middle is tried off the grid
+    set middle [expr {($lo + $hi) / 2}]
+    if {$parity eq "" && [clear_of $middle $avoid]} {
+        lappend candidates $middle
     }
     lassign [lsort -integer [list $y $y_end]] a b
     foreach x $candidates {
@@ -390,11 +391,6 @@ proc rfc::lna_layout::group_ring {name type placed bbox} {
     }
     lappend rings [list $name $type [dict get $info outer]]
     return $info
-}
-
-# a via stack from a ring's met1 band at (x, y) up to met4
-proc rfc::lna_layout::ring_tap {net x y side} {
-    return [bus_tap $net $x $y $side]
 }
 
 # Every tap column of an nwell group is tied on a met4 column to the vdd track: a column
