@@ -6,7 +6,7 @@ CHARACT = charact/tables.tcl charact/device.sp charact/rc_corners.sh charact/rc_
 
 LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/views.tcl
 
-.PHONY: all views gds test tests check-layout signoff signoff-extracted charact sizing lna lna-state allowance couplings wake-plot clean
+.PHONY: all views gds test tests check-layout signoff signoff-extracted charact sizing lna lna-state allowance parasitics crossings layout-png couplings wake-plot clean
 
 all: build/.views build/.lna build/.lna_layout gds
 
@@ -116,6 +116,28 @@ couplings: build/.views
 allowance:
 	tclsh blocks/lna/allowance.tcl
 
+# the wiring of the layout's "rc" extraction per net against the allowance, from the netlist
+# that signoff/lna.toml writes
+LNA_NETLIST = build/signoff/lna-layout/netlists/lna.spice
+PARASITICS_REPORT = build/lna/parasitics.txt
+parasitics:
+	python3 blocks/lna/parasitics.py --netlist $(LNA_NETLIST) --out $(PARASITICS_REPORT)
+
+# the ac and noise benches on the layout's extraction at the corner crossings
+CROSSINGS = ff_hot_low_vdd ff_cold_rc_high ff_hot_rc_high ss_cold_rc_low ss_hot_rc_low
+crossings: all
+	for corner in $(CROSSINGS); do \
+		for bench in ac noise; do \
+			signoff sim blocks/lna/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
+# a picture of the LNA layout for the notes, with the kit's layer colours; the klayout
+# module is in the EDA Python
+PYTHON_EXE ?= python3
+layout-png: gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/lna.gds build/lna/lna_layout.png
+
 # the wake bench at tt and CORNER, per-cycle gain, bias nodes and enables in build/lna/wake_*.png
 CORNER = sf_hot
 wake-plot:
@@ -128,6 +150,7 @@ test:
 	@bash scripts/stage.sh check-layout $(MAKE) --no-print-directory check-layout
 	@bash scripts/stage.sh signoff-primitives signoff run signoff/primitives.toml
 	@bash scripts/stage.sh signoff-lna signoff run signoff/lna.toml
+	@bash scripts/stage.sh parasitics $(MAKE) --no-print-directory parasitics
 	@bash scripts/stage.sh signoff-lna-schematic signoff run signoff/lna_schematic.toml
 
 clean:

@@ -2,6 +2,10 @@
 
 .param vdd=1.8
 
+* The extracted netlist holds about 57000 resistors, which KLU solves several times
+* faster than Sparse with the same figures.
+.option klu
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

@@ -2,6 +2,10 @@
 
 .param vdd=1.8
 
+* The extracted netlist holds about 57000 resistors, which KLU solves several times
+* faster than Sparse with the same figures.
+.option klu
+
 * SUPPLIES
 * The bench's bias generator has a supply of its own, so that only the block's
 * current is counted in vdd.

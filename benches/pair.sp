@@ -35,6 +35,10 @@ set num_threads=1
 * 10 uV steps, with the crossing interpolated between them. The largest offset in
 * 30 mismatch samples of the schematics at tt was 2.2 mV (signoff sim --schematic
 * --samples 30 of 2026-12-22), well inside +-50 mV.
+* The sweep stops at the first point past both crossings, where the n pair's unbalance has
+* turned positive and the p pair's negative, because no later point is read. Each point
+* starts from the one before, so the sweep still starts at -50 mV to keep the figures.
+stop when vda_n#branch > vdb_n#branch when vda_p#branch < vdb_p#branch
 dc Vid -50m 50m 10u
 let unbalance_n = i(Vda_n) - i(Vdb_n)
 let unbalance_p = i(Vda_p) - i(Vdb_p)

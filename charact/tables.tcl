@@ -51,9 +51,11 @@ proc rfc::charact::models {} {
 }
 
 # DECK
-# one 2 um finger at the LNA's drain voltage, swept in drain current density
-proc rfc::charact::deck {device length corner_name corner {vds ""} {vsb 0}} {
-    variable here
+# One 2 um finger per table at the LNA's drain voltage, swept in drain current density.
+# Every table of a corner shares one deck, so the kit's library is read once per corner.
+# The fingers sit on nodes of their own, and each table opens its section of the log with
+# a "table NAME" line.
+proc rfc::charact::finger {index name device length corner {vds ""} {vsb 0}} {
     variable devices
     variable finger_width
     variable frequency
@@ -66,7 +68,7 @@ proc rfc::charact::deck {device length corner_name corner {vds ""} {vsb 0}} {
         set vds [dict get $devices $device vds]
     }
     set sign [dict get $devices $device sign]
-    set inner "m.xdut.msky130_fd_pr__$device"
+    set inner "m.xdut_$index.msky130_fd_pr__$device"
 
     # nfet: body on 0, source vsb above it, drain vds above the source; pfet: body on
     # vdd, source vsb below it, drain vds below the source
@@ -79,7 +81,7 @@ proc rfc::charact::deck {device length corner_name corner {vds ""} {vsb 0}} {
         set vsource [expr {$vdd - $vsb}]
         set vdrain [expr {$vsource - $vds}]
     }
-    set id_expression [expr {$sign < 0 ? "-i(vsense)" : "i(vsense)"}]
+    set id_expression [expr {$sign < 0 ? "-i(vsense_$index)" : "i(vsense_$index)"}]
     set omega [expr {2 * acos(-1) * $frequency}]
 
     # half of a source/drain column of lib/mos.tcl on each side
@@ -87,50 +89,126 @@ proc rfc::charact::deck {device length corner_name corner {vds ""} {vsb 0}} {
     set area [format %.4g [expr {$finger_width * $half_column}]]
     set perimeter [format %.4g [expr {2 * $half_column}]]
 
-    set points {}
+    set netlist [string map [list @T@ $index @VDRAIN@ $vdrain @VSOURCE@ $vsource @VBODY@ $vbody \
+        @DEVICE@ $device @W@ $finger_width @L@ $length @AREA@ $area @PERIMETER@ $perimeter] {
+vdrain_@T@ dd_@T@ 0 @VDRAIN@
+vsense_@T@ d_@T@ dd_@T@ 0
+vgate_@T@ g_@T@ 0 0 ac 1
+vsource_@T@ s_@T@ 0 @VSOURCE@
+vbody_@T@ b_@T@ 0 @VBODY@
+xdut_@T@ d_@T@ g_@T@ s_@T@ b_@T@ sky130_fd_pr__@DEVICE@ w=@W@ l=@L@ ad=@AREA@ as=@AREA@ pd=@PERIMETER@ ps=@PERIMETER@
+hsense_@T@ out_@T@ 0 vsense_@T@ 1
+}]
+
+    # densities past the sweep's end are measured at its top and dropped by the reader
+    set control [string map [list @T@ $index @NAME@ $name @VDD@ $vdd @ID@ $id_expression] {
+echo "table @NAME@"
+destroy all
+dc vgate_@T@ 0 @VDD@ 0.001
+let id = @ID@
+let top = 0.99 * vecmax(id)
+let reach = vecmax(id)
+echo "reach $&reach"
+}]
+    # Gate voltages first, from the sweep, which is then dropped. ngspice grows slower with
+    # every plot it keeps, so each point destroys the plots of the one before.
     set k 0
     foreach density $densities {
         incr k
         set target [expr {$density * 1e-6 * $finger_width}]
-        append points [string map [list @K@ $k @TARGET@ $target @F@ $frequency @OMEGA@ $omega @M@ $inner] {
-setplot dc1
+        append control [string map [list @K@ $k @T@ $index @TARGET@ $target] {
 let target = @TARGET@ - (@TARGET@ - top) * (@TARGET@ gt top)
 set level = $&target
-meas dc vg_@K@ find v(g) when id=$level
-set gate = $&vg_@K@
-alter vgate dc = $gate
+meas dc vg_@K@ find v(g_@T@) when id=$level
+set gate_@K@ = $&vg_@K@
+}]
+    }
+    set k 0
+    foreach density $densities {
+        incr k
+        set target [expr {$density * 1e-6 * $finger_width}]
+        append control [string map [list @K@ $k @T@ $index @TARGET@ $target @F@ $frequency @OMEGA@ $omega @M@ $inner] {
+destroy all
+alter vgate_@T@ dc = $gate_@K@
 op
-echo "point @K@ @TARGET@ $gate $&@@M@[id] $&@@M@[vth] $&@@M@[vdsat] $&@@M@[gm] $&@@M@[gds] $&@@M@[gmbs]"
+echo "point @K@ @TARGET@ $gate_@K@ $&@@M@[id] $&@@M@[vth] $&@@M@[vdsat] $&@@M@[gm] $&@@M@[gds] $&@@M@[gmbs]"
 ac lin 1 @F@ @F@
-let cgg = -imag(i(vgate)) / @OMEGA@
+let cgg = -imag(i(vgate_@T@)) / @OMEGA@
 set gate_capacitance = $&cgg
-let cdg = imag(i(vsense)) / @OMEGA@
+let cdg = imag(i(vsense_@T@)) / @OMEGA@
 set drain_transcapacitance = $&cdg
-alter vgate ac = 0
-alter vdrain ac = 1
+alter vgate_@T@ ac = 0
+alter vdrain_@T@ ac = 1
 ac lin 1 @F@ @F@
-let cgd = imag(i(vgate)) / @OMEGA@
-let cdd = -imag(i(vsense)) / @OMEGA@
+let cgd = imag(i(vgate_@T@)) / @OMEGA@
+let cdd = -imag(i(vsense_@T@)) / @OMEGA@
 echo "caps @K@ $gate_capacitance $&cgd $&cdd"
-alter vdrain ac = 0
-alter vsource ac = 1
+alter vdrain_@T@ ac = 0
+alter vsource_@T@ ac = 1
 ac lin 1 @F@ @F@
-let cgs = imag(i(vgate)) / @OMEGA@
-alter vsource ac = 0
-alter vgate ac = 1
+let cgs = imag(i(vgate_@T@)) / @OMEGA@
+alter vsource_@T@ ac = 0
+alter vgate_@T@ ac = 1
 echo "trans @K@ $drain_transcapacitance $&cgs"
-noise v(out) vgate lin 1 @F@ @F@ 1
+noise v(out_@T@) vgate_@T@ lin 1 @F@ @F@ 1
 let flicker = onoise.@M@.1overf
 let channel = onoise.@M@.id
 echo "noise @K@ $&onoise_spectrum $&flicker $&channel"
 }]
     }
+    return [list [string trim $netlist] [string trim $control]]
+}
 
+# the deck of every table in ITEMS, each {name device length vds vsb}, at one corner
+proc rfc::charact::deck {corner_name corner items} {
+    variable here
+    set netlists {}
+    set controls {}
+    set index 0
+    foreach item $items {
+        incr index
+        lassign $item name device length vds vsb
+        lassign [finger $index $name $device $length $corner $vds $vsb] netlist control
+        lappend netlists $netlist
+        lappend controls $control
+    }
     set template [rfc::charact::read_file [file join $here device.sp]]
-    return [string map [list @LIB@ [models] @PROCESS@ [dict get $corner process] \
-        @TEMP@ [dict get $corner temp] @VDRAIN@ $vdrain @VSOURCE@ $vsource @VBODY@ $vbody @VDD@ $vdd \
-        @DEVICE@ $device @W@ $finger_width @L@ $length @AREA@ $area @PERIMETER@ $perimeter @ID@ $id_expression \
-        @POINTS@ [string trim $points]] $template]
+    return [string map [list @LIB@ [models] @PROCESS@ [dict get $corner process] @TEMP@ [dict get $corner temp] \
+        @FINGERS@ [join $netlists \n\n] @TABLES@ [join $controls \n\n]] $template]
+}
+
+# Splits the log of a corner's deck into one log per table: the lines before the first
+# table's section, then that table's own. A table whose section is missing gets those
+# lines alone, which its reader refuses.
+proc rfc::charact::split_log {path names} {
+    set text [read_file $path]
+    set head {}
+    set sections [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^table (\S+)$} $line -> name]} {
+            if {$name ni $names || [dict exists $sections $name]} {
+                error "charact: $path: unexpected section '$line'"
+            }
+            set current $name
+            dict set sections $name {}
+            continue
+        }
+        if {$current eq ""} {
+            lappend head $line
+        } else {
+            dict lappend sections $current $line
+        }
+    }
+    set out [dict create]
+    foreach name $names {
+        set lines $head
+        if {[dict exists $sections $name]} {
+            lappend lines {*}[dict get $sections $name]
+        }
+        dict set out $name [join $lines \n]
+    }
+    return $out
 }
 
 proc rfc::charact::read_file {path} {
@@ -566,6 +644,7 @@ proc rfc::charact::main {argv} {
     set spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
     set runs {}
     set jobs_list {}
+    set corner_logs {}
     set plan {}
     if {!$variants_only} {
         foreach device [dict keys $devices] {
@@ -580,28 +659,51 @@ proc rfc::charact::main {argv} {
         }
     }
     dict for {corner_name corner} $corners {
+        set items {}
+        set names {}
         foreach item $plan {
             lassign $item device length vds vsb
             set name [table_name $device $length $corner_name $vds $vsb]
-            set folder [file join $runs_folder $name]
-            file mkdir $folder
-            set f [open [file join $folder .spiceinit] w]
-            puts -nonewline $f $spiceinit
-            close $f
-            set deck [file join $folder $name.sp]
-            set f [open $deck w]
-            puts -nonewline $f [deck $device $length $corner_name $corner $vds $vsb]
-            close $f
-            set log [file join $folder $name.log]
-            file delete $log
-            lappend runs [list $folder $deck $log]
-            lappend jobs_list [list $name $device $length $corner_name $corner $log $vds $vsb]
+            lappend items [list $name $device $length $vds $vsb]
+            lappend names $name
+            lappend jobs_list [list $name $device $length $corner_name $corner [file join $runs_folder $name $name.log] $vds $vsb]
         }
+        set folder [file join $runs_folder tables_$corner_name]
+        file mkdir $folder
+        set f [open [file join $folder .spiceinit] w]
+        puts -nonewline $f $spiceinit
+        close $f
+        set deck [file join $folder tables_$corner_name.sp]
+        set f [open $deck w]
+        puts -nonewline $f [deck $corner_name $corner $items]
+        close $f
+        set log [file join $folder tables_$corner_name.log]
+        file delete $log
+        lappend runs [list $folder $deck $log]
+        lappend corner_logs [list $log $names]
     }
 
     set start [clock milliseconds]
     set failures [run_all $runs $jobs]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    # one log per table, as the readers and their tests expect
+    foreach entry $corner_logs {
+        lassign $entry log names
+        if {[catch {split_log $log $names} logs]} {
+            lappend failures $logs
+            set logs [dict create]
+        }
+        foreach name $names {
+            set folder [file join $runs_folder $name]
+            file mkdir $folder
+            set f [open [file join $folder $name.log] w]
+            if {[dict exists $logs $name]} {
+                puts -nonewline $f [dict get $logs $name]
+            }
+            close $f
+        }
+    }
 
     foreach job $jobs_list {
         lassign $job name device length corner_name corner log vds vsb
@@ -622,7 +724,7 @@ proc rfc::charact::main {argv} {
         foreach failure $failures {
             puts stderr $failure
         }
-        error "charact: [llength $failures] of [llength $runs] tables failed"
+        error "charact: [llength $failures] of [llength $jobs_list] tables failed"
     }
     puts "charact: [llength $jobs_list] tables in $out"
 }

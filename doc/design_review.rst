@@ -12,8 +12,8 @@ The LNA's sizing (blocks/lna/sizing.tcl) covers rows R3 to R6, R8, R10,
 R14 and R15 with lines of its report, and the op, pd, ac and noise benches
 and the two spec faults have run on the LNA schematic (rows R1, R3 to R6, R8
 and R10). The wake bench and the layout exist, the layout's rows are measured
-after extraction outside CI, and the sequencer and the charge pump are not
-built yet, so the runs through them named in rows R1 to R11 have not been run. R12 was found on the
+after extraction in CI but for wake, which runs on the extraction outside it,
+and the sequencer and the charge pump are not built yet, so the runs through them named in rows R1 to R11 have not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -231,9 +231,13 @@ R35 was found while the sizing was re-centred against them.
      - Sizing report, lines "allowance held for extraction" (4.06 dB of
        gain and 0.28 dB of NF beyond the allowance at the worst corners). The
        header replica is built from Sh's and Mp's unit fingers. op and ac rows
-       after extraction (signoff/lna_extracted.toml of 2026-12-23): HG current
-       3.648 mA at ff_hot against 3.661 mA on the schematic, gain 17.14 dB at
-       ff_hot against 19.68 dB.
+       after extraction in signoff/lna.toml (run of 2026-12-23): HG current
+       3.683 mA at ff_hot against 3.661 mA on the schematic, gain 18.21 dB at
+       ff_hot against 19.68 dB. At ss_cold and fs_cold the extracted current
+       is 12 to 16 % under the schematic's (3.115 and 2.993 mA), which is not
+       traced yet. The parasitic report (``make parasitics``) puts 11.6 ohm
+       in each sp feed, all but 0.21 ohm of it in the contacts of Mp's source
+       strips.
    * - R15
      - Gate feed. In one row of 120 fingers the gate bus is a single
        0.32 um met2 strap about 250 um long. Its extracted resistance from
@@ -247,10 +251,13 @@ R35 was found while the sizing was re-centred against them.
        feed as drawn.
      - Sizing report, lines "gate resistance" (1 ohm of feed counted on Mn
        and Mp, share 0.036 of F - 1 at ss 85 C). The layout feeds each Mn row
-       through a met3 plate over both gate buses from a 4 um trunk. Shorting
-       every extracted resistance of g at ss_hot moved NF from 5.11 to
-       5.10 dB (ngspice on the netlist of signoff/lna_extracted.toml of
-       2026-12-23).
+       through a met3 plate over both gate buses from a 4 um trunk. The
+       parasitic report gives 1.62 ohm from Cin's top plates to the Mn gates,
+       contacts and gate poly included, against 1 ohm, and shorting every
+       extracted resistance of g at ss_hot moved NF from 4.46 to 4.43 dB
+       (ngspice on a ``signoff extract`` of the layout of 2026-12-23). The noise
+       row after extraction holds at every corner (4.41 dB at ss_hot,
+       signoff/lna.toml).
    * - R16
      - On every MOS array without a ring, the body pin b was labelled on
        the via stack of the met3 strap that joins the two tap columns.
@@ -378,12 +385,15 @@ R35 was found while the sizing was re-centred against them.
      - The first extracted layout times one wake run before anything is
        planned on it; runs stop when the row is decided, and the step limit
        rises only while the amplitude holds within 0.1 dB of a 20 ps run.
-     - The wake run on the extraction at tt did not end within signoff's
-       30 minutes (signoff sim of 2026-12-23), and the whole extracted run of
-       op, pd, ac and noise took 156 core-minutes. CI therefore holds the
-       layout's checks and the schematic's rows, and signoff/lna_extracted.toml
-       runs outside it (doc/lna.rst, CI budget). The ac bench was cut to the
-       ten points that give its worst figures.
+     - With Sparse the wake run on the extraction at tt did not end within
+       signoff's 30 minutes, and the extracted op, pd, ac and noise benches
+       took 156 core-minutes. With KLU (``.option klu`` in every LNA deck but
+       noise, which KLU does not run) one wake run took 571 s and the four
+       other benches with the 30 mismatch samples 26 core-minutes (signoff
+       runs of 2026-12-23). CI therefore runs those rows on the extraction
+       (signoff/lna.toml), and signoff/lna_extracted.toml runs the wake bench
+       and the spec faults outside it (doc/lna.rst, CI budget). The ac bench
+       was cut to the ten points that give its worst figures.
    * - R26
      - The allowance left out the couplings inside the arrays and the MiM
        plates. Each off LG switch finger couples about 0.3 fF from rf_out to
@@ -396,8 +406,11 @@ R35 was found while the sizing was re-centred against them.
        rf_in. Cp's top plate is on g.
      - The allowance run of 2026-12-23. The extraction gives 2.74 fF per
        8-finger row from drain to source (0.34 fF per finger, Mp 44 fF in
-       all at the re-centred point) and puts 3.5 fF per Mn row on g; the
-       parasitic report after layout is not built yet.
+       all at the re-centred point) and puts 3.5 fF per Mn row on g. The
+       parasitic report (``make parasitics``, doc/lna.rst) holds every net of
+       the allowance against it after layout: rf_out to vss (64.7 fF against
+       77.6 fF) and x to vss are within it, g to vss (230.6 fF against
+       197.6 fF) and rf_out to vdd (28.3 fF against 10.7 fF) are not.
    * - R27
      - A replica drawn inside Mp's array shares no strip with Mp, so
        continuous diffusion would put an extra pfet between two nets, which

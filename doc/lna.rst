@@ -137,13 +137,22 @@ tracks of the channel above or below their tier, one track per net, and a
 corridor of met4 risers right of the p groups joins the channels. g reaches
 the Mn gates through a met3 plate over each Mn row, fed from a 4 um met4
 trunk left of the units, beside which a 4 um vss riser takes the Mn sources'
-return. Cin's top plate is bridged on every row to a met4 spine that the Cp
-exits join to the g trunk. rf_out runs on the tier channels to a met4 trunk
+return and runs on down to the vss pin. The vss and sp tracks of the unit
+channels are 2.9 um wide, just under the 3 um at which met3 takes the wide
+spacing rules, and a riser lands on a track with as many via3 cuts as the
+crossing holds, because one cut is 3.4 ohm. Each Cb joins its sp track
+through a 4 um strap, and Mp's source bus rises on 8 columns. Cin's top plate
+is bridged on every row to a 4 um met4 spine that 4 um Cp exits join to the g
+trunk. The rf_out track of each unit channel keeps 1.5 um from its
+neighbours. rf_out runs on the tier channels to a met4 trunk
 between the n and p groups, which continues up through the bank tier to its
 pin. The banks take g on their top straps from the channel above them and
 rf_out and their bank nodes on the channel below, so g and rf_out stay a
 tier apart and never cross. The RF bank joins g through one via stack, which
 the fault feedback_contact_open leaves out.
+
+``make layout-png`` draws the layout with the kit's KLayout layer colours in
+build/lna/lna_layout.png (not committed).
 
 The plan put the trunks on met3 and rf_out on the right edge. We moved both
 trunks to met4 so that the tracks pass under them, and rf_out to the top edge
@@ -417,34 +426,170 @@ are caught (``signoff run signoff/lna.toml`` of 2026-12-23).
 After extraction
 ----------------
 
-signoff/lna_extracted.toml runs the op, pd, ac and noise benches on the "rc"
-extraction of the layout at the eleven corners (``make signoff-extracted``).
-Figures from its run of 2026-12-23, beside the schematic's:
+signoff/lna.toml runs the op, pd, ac and noise benches on the "rc" extraction
+of the layout at the eleven corners in CI, and signoff/lna_extracted.toml
+(``make signoff-extracted``) adds the wake bench and the spec faults outside
+it. Figures from the signoff run of signoff/lna.toml of 2026-12-23 (extracted)
+beside those of signoff/lna_schematic.toml of the same day (schematic):
+
+=========  ================  ==================  ============  ==============
+Corner     Gain (dB)         S11 (dB)            NF (dB)       Idd (mA)
+=========  ================  ==================  ============  ==============
+tt         20.14 / 18.80     -28.67 / -12.88     3.04 / 3.65   3.610 / 3.619
+tt_cold    20.18 / 18.98     -23.31 / -14.11     2.34 / 2.87   3.564 / 3.561
+tt_hot     20.11 / 18.62     -25.28 / -11.74     3.63 / 4.32   3.644 / 3.658
+ss_cold    20.52 / 19.07     -17.81 / -14.30     2.40 / 3.06   3.531 / 3.115
+ss_hot     20.37 / 18.85     -22.93 / -12.41     3.72 / 4.41   3.623 / 3.625
+ff_cold    19.70 / 18.53     -28.67 / -12.26     2.33 / 2.84   3.584 / 3.599
+ff_hot     19.68 / 18.21     -20.42 / -10.59     3.63 / 4.30   3.661 / 3.683
+sf_cold    20.09 / 18.84     -25.27 / -13.53     2.34 / 2.86   3.548 / 3.538
+sf_hot     20.09 / 18.63     -27.51 / -11.85     3.61 / 4.29   3.635 / 3.642
+fs_cold    20.20 / 18.66     -23.32 / -12.63     2.36 / 3.08   3.547 / 2.993
+fs_hot     20.12 / 18.58     -23.34 / -11.52     3.67 / 4.35   3.650 / 3.665
+=========  ================  ==================  ============  ==============
+
+Each cell is schematic / extracted. The worst corners:
 
 ==========================  ===================  ===================
 Row                         Schematic            Extracted
 ==========================  ===================  ===================
-gain, at least 14 dB        19.68 dB, ff_hot     17.14 dB, ff_hot
-S11, at most -10 dB         -17.81 dB, ss_cold   -9.14 dB, ff_hot
-NF, at most 4.5 dB          3.72 dB, ss_hot      5.11 dB, ss_hot
-HG current, at most 4 mA    3.661 mA, ff_hot     3.648 mA, ff_hot
+gain, at least 14 dB        19.68 dB, ff_hot     18.21 dB, ff_hot
+S11, at most -10 dB         -17.81 dB, ss_cold   -10.59 dB, ff_hot
+NF, at most 4.5 dB          3.72 dB, ss_hot      4.41 dB, ss_hot
+HG current, at most 4 mA    3.661 mA, ff_hot     3.683 mA, ff_hot
 power-down, at most 2 uA    0.40 uA, ff_hot      0.40 uA, ff_hot
-LG1 step (stretch, 6 dB)    6.93 dB, fs_cold     5.08 dB, fs_cold
-LG2 step (stretch, 10 dB)   11.74 dB, fs_cold    10.51 dB, fs_cold
-HG current, 30 samples      3.483 to 3.735 mA    3.457 to 3.697 mA
-area (stretch, 40000 um2)                        90228 um2
+wake, at most 200 ns        148.8 ns             169.5 ns, sf_hot
+LG1 step (stretch, 6 dB)    6.93 dB, fs_cold     5.43 dB, fs_cold
+LG2 step (stretch, 10 dB)   11.74 dB, fs_cold    10.91 dB, fs_cold
+LG1 current (0.45 to 0.55)  0.530                0.567, fs_cold
+LG2 current (0.2 to 0.3)    0.294                0.329, fs_cold
+HG current, 30 samples      3.483 to 3.735 mA    3.477 to 3.716 mA
+area (stretch, 40000 um2)                        99410 um2
 ==========================  ===================  ===================
 
-S11 misses at five corners and NF at every 85 C corner. The extraction puts
-about 430 fF on rf_out, against 60 fF of wiring in the allowance, and
-about 220 fF from g to vss, against 100 fF. On the extracted netlist at ss_hot,
-NF is 4.14 dB with every extracted resistance shorted and 4.27 dB with only
-those of vss shorted (ngspice on the netlist of the same run), so the return
-of the Mn sources is the largest single resistive share. In the first layout
-the vss return ran through the corridor on the right and the g feed through
-one exit of Cin, and NF at tt was 5.67 dB; the 4 um vss riser beside the g
-trunk, the Mn source taps at every free column and the spine on Cin took it
-to 4.35 dB. The wake row is not measured on the extraction (see below).
+Every binding row holds at every corner. S11 keeps 0.59 dB and NF 0.09 dB
+from its limit, against the 1 dB and 0.3 dB that the plan's budget held for
+the layout. At ss_cold and fs_cold the extracted HG current is 12 to 16 %
+under the schematic's, which moves the LG current ratios past their stretch
+rows there. We have not traced it.
+
+The wake bench runs on the extraction in signoff/lna_extracted.toml (run of
+2026-12-23), with the enables as ideal steps at the sequencer's latest timing:
+
+=========  ==========  ==========
+Corner     settle_ns   tran_s
+=========  ==========  ==========
+tt         146.6       608
+tt_cold    149.9       608
+tt_hot     167.3       613
+ss_cold    151.0       629
+ss_hot     163.0       610
+ff_cold    146.6       600
+ff_hot     168.4       620
+sf_cold    161.9       604
+sf_hot     169.5       610
+fs_cold    144.4       609
+fs_hot     159.7       598
+=========  ==========  ==========
+
+At the five corner crossings (``make crossings``, blocks/lna/crossings.toml,
+2026-12-23) the extraction misses two rows, and one more holds by 0.03 dB:
+
+=================  =========================
+Crossing           S11 / NF / gain (dB)
+=================  =========================
+ff_hot_low_vdd     -10.03 / 4.38 / 17.87
+ff_cold_rc_high    -11.30 / 2.69 / 19.05
+ff_hot_rc_high     -9.71 / 4.11 / 18.64
+ss_cold_rc_low     -16.11 / 3.27 / 18.31
+ss_hot_rc_low      -14.04 / 4.66 / 18.19
+=================  =========================
+
+The allowance run gave -12.42 dB and 4.33 dB at the two failing crossings,
+and the extraction holds more than the allowance (see Parasitics). High R
+and C against ff raise RF and cost S11, and low R and C against ss lower RF
+and cost NF, so both cannot be mended by the layout alone. They stay listed
+(open:lna:crossings) until the sizing is re-centred on the extracted
+parasitics.
+
+Mending after extraction
+------------------------
+
+The first layout missed S11 (-9.14 dB at ff_hot) and NF (5.11 dB at ss_hot)
+after extraction (signoff/lna_extracted.toml, 2026-12-23). The parasitic
+report and ngspice on the extracted netlist with the resistances of one net
+shorted at a time found the causes, and each step was measured on a
+``signoff extract`` of the changed layout with the ac bench at ff_hot and the
+noise bench at ss_hot:
+
+1. The vss pin sat on a column that reached the bottom channel through one
+   via3 (3.4 ohm), and each riser met each vss track through one via3. The
+   pin moved onto the 4 um riser itself, and risers land on their tracks with
+   a via3 array. vss from the pin to the Mn sources fell from 8.19 to
+   1.47 ohm, S11 went to -10.66 dB and NF to 4.47 dB.
+2. The unit channels' vss tracks grew from 1.28 to 2.9 um, and Cin's spine
+   and the Cp exits from 1 to 4 um. vss fell to 1.38 ohm and the g feed from
+   1.71 to 1.61 ohm, S11 went to -10.57 dB and NF to 4.46 dB.
+3. Each Cb joined its sp track through one 0.33 um column. It now joins it
+   through a 4 um strap, the sp track is 2.9 um wide and Mp's source bus has
+   8 columns instead of 4, which took the sp feed from 24.8 to 11.6 ohm and NF
+   to 4.42 dB, at a cost of 0.18 dB of S11 at ff_hot (-10.40 dB).
+4. The rf_out track of each unit channel keeps 1.5 um from its neighbours,
+   which took rf_out's coupling to pg from 11.9 to 8.4 fF in three units,
+   and S11 at ff_hot to -10.59 dB in the signoff run.
+
+With every Cw on rf_out removed from the same netlist S11 at ff_hot was
+-13.05 dB, with those on g (but for rf_in) -11.62 dB, and with those from
+rf_in to vss -10.87 dB, so rf_out's capacitance is what is left of the S11
+loss. Most of it lies inside the arrays (Mp's and Mc's drain strips, the off
+LG switches) and on the wells under the p devices.
+
+Parasitics
+----------
+
+``make parasitics`` (blocks/lna/parasitics.py) reads the netlist that
+signoff/lna.toml extracts and prints, for g, rf_in, rf_out, each x and sp
+net and the Mn sources, the capacitance to every other net and the feed
+resistance between two sets of device terminals, each set joined, against
+the wiring allowance plus the array couplings that the allowance wrapper
+adds (blocks/lna/schematic.tcl and blocks/lna/array_couplings.txt). The
+figures are held to the allowance as a report, not a gate. Lines of its run
+on the netlist of the signoff run of signoff/lna.toml of 2026-12-23, worst
+first (one line of each kind):
+
+=================================  ============  ============  ======
+Figure                             Extracted     Allowance     Ratio
+=================================  ============  ============  ======
+sp feed, each unit                 11.64 ohm     0.30 ohm      38.8
+vss feed of all Mn sources         1.40 ohm      0.075 ohm     18.7
+vss feed of unit 3's Mn sources    4.02 ohm      0.30 ohm      13.4
+rf_out to vdd                      28.31 fF      10.67 fF      2.65
+rf_out to gc, each unit            10.55 fF      5.45 fF       1.94
+rf_out to sp, each unit            18.06 fF      10.95 fF      1.65
+g feed                             1.62 ohm      1.00 ohm      1.62
+g to vss                           230.64 fF     197.61 fF     1.17
+rf_in to vss                       173.37 fF     160.00 fF     1.08
+rf_out to vss                      64.66 fF      77.61 fF      0.83
+x to vss, each unit                25.51 fF      48.37 fF      0.53
+g to rf_out                        0.48 fF       2.00 fF       0.24
+=================================  ============  ============  ======
+
+53 of 59 figures are over their allowance, most by less than a factor of
+two. The feeds count every resistance that Magic puts between a device
+terminal and the wiring, and its licon resistance (585 ohm per p+ cut) sits
+in series with every source strip, although the model's rdsw already holds
+the source resistance (section 6 of the plan, design review R14). With the
+resistors that touch Mp's source and Cb's terminals shorted, the sp feed is
+0.21 ohm (a solve of the same netlist), so almost all of its 11.6 ohm is
+contact resistance of the 32 source strips. The x feeds (4.81 ohm, Mn drains
+to Mc sources) are of the same kind and have no allowance.
+
+Two figures of the report are checked against hand calculations from the
+Magic tech file's coefficients in tests/sh/lna_parasitics.sh, on a test cell
+of one met4 strip 100 um by 2 um over the substrate and one 200 um by 0.5 um,
+extracted with ``signoff extract`` and "rc": 9.17 fF to vss against 9.17 fF
+by hand (8.42 aF/um2 of area and 36.68 aF/um of perimeter), and a feed of
+18.95 ohm against 18.80 ohm by hand (47 mohm per square).
 
 CI budget
 ---------

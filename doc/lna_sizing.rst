@@ -16,8 +16,8 @@ Device tables
 
 ``make charact`` runs charact/tables.tcl, which measures nfet_01v8 and
 pfet_01v8 at L = 0.15, 0.3, 0.5 and 1 um at every corner of the LNA's limits (tt at
-27 C, and tt, ss, ff, sf and fs at -40 C and 85 C, all at 1.8 V). Each table comes from one ngspice run of charact/device.sp on one 2 um finger,
-with the models loaded once (88 tables at these lengths, and 55 more at the
+27 C, and tt, ss, ff, sf and fs at -40 C and 85 C, all at 1.8 V). The tables of one corner come from one ngspice run of charact/device.sp, one
+2 um finger for each table on nodes of its own, with the models loaded once (88 tables at these lengths, and 55 more at the
 LNA's own terminal voltages, described with the nodal model). The body is on the source, and the drain and
 source junctions are those of an inner finger of a mos_array row. The drain is
 held at the LNA's operating value: 0.5 V for the nfet (Mn) and 0.95 V below
@@ -806,7 +806,9 @@ Run time
 tables, three for the resistor and MiM corners and two for the input unit in
 61 s of wall time on this machine's 8 cores (2026-12-22, the commit that
 added the sizing), with another ngspice job sharing the machine. The table
-runs took 43 s of it. One table run takes 5 to 7 s on one core, and one
-noise-parameter run about 4 s, most of it spent reading the models.
+runs took 43 s of it. One noise-parameter run takes about 4 s, most of it
+spent reading the models. The tables now come from one run per corner, so the
+models are read eleven times, and the 143 tables took 44 s on 2 cores in a
+clean-clone CI of 2026-12-23, against 247 s with one run per table.
 ``make sizing`` takes about 20 s on the committed point (2026-12-23), most of
 it the bias runs, and ``--sweep`` took 64 s on the same day.

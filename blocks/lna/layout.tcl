@@ -524,17 +524,25 @@ proc rfc::lna_layout::channel {name y0 nets} {
     set tracks [dict create]
     set y ""
     foreach entry $nets {
-        lassign $entry net half
+        lassign $entry net half space
         if {$half eq ""} {
             set half 32
+        }
+        if {$space eq ""} {
+            set space 0
         }
         if {$y eq ""} {
             set y [expr {$y0 + 60 + $half}]
         } else {
-            set y [expr {max($y + $track_pitch, $top + 72 + $half)}]
+            # wide metal keeps a wider space, and a track may ask for more on both sides
+            set gap [expr {max($half, $top_half) > 300 ? 100 : 72}]
+            set gap [expr {max($gap, $space, $top_space)}]
+            set y [expr {max($y + $track_pitch, $top + $gap + $half)}]
         }
         dict set tracks $net [dict create y $y half $half xs {}]
         set top [expr {$y + $half}]
+        set top_half $half
+        set top_space $space
     }
     set y1 [expr {$top + 60}]
     dict set channels $name [dict create tracks $tracks y0 $y0 y1 $y1]
@@ -580,13 +588,16 @@ proc rfc::lna_layout::draw_tracks {} {
 }
 
 # a vertical met4 riser of NET at x through the channels it names, landing on each track
+# with as many via3 cuts as the crossing holds, because one cut is 3.4 ohm
 proc rfc::lna_layout::riser {net x names {half 33}} {
+    variable channels
     set ys {}
     foreach name $names {
         set y [track_y $name $net]
+        set track_half [dict get $channels $name tracks $net half]
         lappend ys $y
         reach $name $net $x
-        rfc::rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+        rfc::rect via3 [expr {$x - $half}] [expr {$y - $track_half}] [expr {$x + $half}] [expr {$y + $track_half}]
     }
     set ys [lsort -integer $ys]
     metal m4 $net [expr {$x - $half}] [expr {[lindex $ys 0] - 33}] [expr {$x + $half}] [expr {[lindex $ys end] + 33}]
@@ -697,9 +708,18 @@ proc rfc::lna_layout::spread {placed term name count} {
         foreach key {d s gate_top gate_bottom} {
             dict set part $key [list [lindex [dict get $placed $key] 0] $lo $hi]
         }
-        set x [tap $part $term $y_end]
+        # a part with no free column is left out, since its neighbours reach the same bus
+        if {[catch {tap $part $term $y_end} x]} {
+            if {![string match "layout: no free met4 column*" $x]} {
+                error $x $::errorInfo
+            }
+            continue
+        }
         reach $name $net $x
         lappend xs $x
+    }
+    if {$xs eq ""} {
+        error "layout: no free met4 column for any of $count taps of [dict get $placed name] $term"
     }
     return $xs
 }
@@ -778,12 +798,12 @@ proc rfc::lna_layout::build {sizing} {
     set cin [mim cin [rfc::lna_schematic::mim_units [dict get $sizing cin_pf]] 5 0 0]
     claim_mim $cin g rf_in
     dict set plan cin $cin
-    set x_cp [expr {[lindex [dict get $cin sheet] 2] + 500}]
+    set x_cp [expr {[lindex [dict get $cin sheet] 2] + 1100}]
     dict set plan x_cp $x_cp
 
     # Cin's top plate reaches the g trunk on every row: each row's last plate is bridged
     # on met4 to a spine right of the array, which the Cp exits join to the trunk.
-    set x_spine [expr {[lindex [dict get $cin sheet] 2] + 130}]
+    set x_spine [expr {[lindex [dict get $cin sheet] 2] + 430}]
     dict set plan x_spine $x_spine
     lassign [dict get $cin unit] unit_w unit_l
     lassign [dict get $cin plate] plate_x
@@ -794,7 +814,7 @@ proc rfc::lna_layout::build {sizing} {
         lappend ys $ym
         metal m4 g [expr {$last_x + $unit_w - $plate_x}] [expr {$ym - 100}] [expr {$x_spine + 100}] [expr {$ym + 100}]
     }
-    metal m4 g [expr {$x_spine - 100}] [expr {[lindex $ys 0] - 100}] [expr {$x_spine + 100}] [expr {[lindex $ys end] + 100}]
+    metal m4 g [expr {$x_spine - 400}] [expr {[lindex $ys 0] - 100}] [expr {$x_spine + 400}] [expr {[lindex $ys end] + 100}]
     # The g trunk and, right of it, the main vss riser are 4 um wide: the input's series
     # resistance and the return of the Mn sources add straight to the noise figure.
     set x_g [expr {$x_cp + 11 * 200 + 80 + 184 + 700}]
@@ -813,6 +833,16 @@ proc rfc::lna_layout::build {sizing} {
     foreach key {rf_hg_segments rf_lg1_segments rf_lg2_segments vcas_pf} {
         dict set plan $key [dict get $sizing $key]
     }
+
+    # The banks are drawn first, so that the rf_out trunk can stand right of them
+    set reach [expr {[dict get $plan x_n] + 2 * 300}]
+    foreach bank {rf_hg rf_lg1 rf_lg2} {
+        set drawn [resistor $bank [dict get $plan rf_um] [dict get $plan ${bank}_segments] parallel]
+        dict set plan drawn_$bank $drawn
+        lassign [dict get $drawn geometry columns] left right
+        incr reach [expr {$right - $left + 60}]
+    }
+    dict set plan bank_reach [expr {$reach + 300 + 200}]
 
     set y [bias_tier]
     for {set u 0} {$u < $units} {incr u} {
@@ -910,7 +940,7 @@ proc rfc::lna_layout::bias_tier {} {
     lassign [bias_rows p [list [short_row $p_small]] $x_n [expr {$y2 + 350 + 240}]] prows pbox
     set pring [group_ring bias_pfet nwell $prows $pbox]
     set y3 [expr {[lindex [dict get $pring outer] 3] + 300}]
-    set y4 [channel base $y3 {{vdd 64} {vcas} {pg0} {vss 128}}]
+    set y4 [channel base $y3 {{vdd 64} {vcas} {pg0} {vss 290}}]
     tie_columns $prows vdd base
     foreach name $p_small {
         set placed [dict get $prows $name]
@@ -950,6 +980,7 @@ proc rfc::lna_layout::short_row {names} {
 
 proc rfc::lna_layout::unit_tier {u y} {
     variable plan
+    variable channels
     variable devices
     variable column_pitch
     set units [dict get $plan units]
@@ -984,7 +1015,7 @@ proc rfc::lna_layout::unit_tier {u y} {
     # RF_OUT TRUNK
     # between the nfet and pfet groups, so that both drains reach it on short tracks
     if {![dict exists $plan x_r]} {
-        set x_r [rfc::track_snap met4 [expr {[lindex [dict get $nring outer] 2] + 300 + 200}] 1]
+        set x_r [rfc::track_snap met4 [expr {max([lindex [dict get $nring outer] 2] + 300 + 200, [dict get $plan bank_reach])}] 1]
         dict set plan x_r $x_r
         claim m4 [list [expr {$x_r - 200}] $y [expr {$x_r + 200}] 10000000] rf_out
     }
@@ -1034,16 +1065,17 @@ proc rfc::lna_layout::unit_tier {u y} {
     # CHANNEL ABOVE
     set top [expr {max([lindex [dict get $nring outer] 3], [lindex [dict get $pring outer] 3], \
         [lindex [dict get $rb bbox] 3], [lindex [dict get $cp top] 1] + 100, [lindex [dict get $cb top] 1] + 100)}]
-    set nets [list [list vdd 64] [list sp$u 64]]
+    set nets [list [list vdd 64] [list sp$u 290]]
     if {$u == 0} {
         lappend nets sp_replica hb
     }
-    lappend nets hb$u gc$u pb vcas slice_on$slice slice_off$slice [list rf_out 64]
+    # rf_out keeps 1.5 um from its neighbours, because its capacitance costs S11 and gain
+    lappend nets hb$u gc$u pb vcas slice_on$slice slice_off$slice [list rf_out 64 300]
     if {$u > 0} {
         set nets [linsert $nets 2 hb]
     }
     if {$u < $units - 1} {
-        lappend nets pg[expr {$u + 1}] [list vss 128]
+        lappend nets pg[expr {$u + 1}] [list vss 290]
     } else {
         lappend nets [list vss 64] lg1_bank lg2_bank lg1_on lg2_on
     }
@@ -1071,12 +1103,13 @@ proc rfc::lna_layout::unit_tier {u y} {
         }
     }
     set mp [dict get $pplaced mp$u]
-    spread $mp d $name 4
-    spread $mp s $name 4
+    spread $mp d $name [expr {max(2, [dict get $devices mp$u fingers] / 8)}]
+    # source columns in proportion to the fingers: 8 on Mp's 32, 24 on Mn's 56
+    spread $mp s $name [expr {max(2, min(8, [dict get $devices mp$u fingers] / 4))}]
     spread $mp g $below 2
     spread $mc d $name 4
     spread $mc g $name 1
-    spread $mn s $below 24
+    spread $mn s $below [expr {max(4, min(24, [dict get $devices mn$u fingers] * 3 / 7))}]
     ring_to_channel $nring vss $below bottom
     to_strap $rb r0 pg$u $below
     to_strap $rb r1 pb $name
@@ -1090,13 +1123,18 @@ proc rfc::lna_layout::unit_tier {u y} {
 
     # Cp's top plate to the g trunk, its bottom plate down to pg
     lassign [dict get $cp top] tx ty
-    metal m4 g [expr {[dict get $plan x_spine] - 100}] [expr {$ty - 100}] [expr {$x_g - 100}] [expr {$ty + 100}]
+    metal m4 g [expr {[dict get $plan x_spine] - 400}] [expr {$ty - 400}] [expr {$x_g - 100}] [expr {$ty + 400}]
     dict lappend plan cp_exits $ty
     drop $cp $below pg$u
     # Cb's top plate up to sp, its bottom plate down to vss
+    # as a 4 um strap, because Cb's series resistance degenerates Mp at RF
     lassign [dict get $cb top] tx ty
-    column sp$u $tx $ty [track_y $name sp$u]
-    reach $name sp$u $tx
+    set y_sp [track_y $name sp$u]
+    set sp_half [dict get $channels $name tracks sp$u half]
+    metal m4 sp$u [expr {$tx - 400}] [expr {$ty - 60}] [expr {$tx + 400}] [expr {$y_sp + $sp_half}]
+    rfc::rect via3 [expr {$tx - 400}] [expr {$y_sp - $sp_half}] [expr {$tx + 400}] [expr {$y_sp + $sp_half}]
+    reach $name sp$u [expr {$tx - 400}]
+    reach $name sp$u [expr {$tx + 400}]
     drop $cb $below vss
     return $y_next
 }
@@ -1119,11 +1157,11 @@ proc rfc::lna_layout::bank_tier {y} {
     set y [expr {$y + 200}]
 
     # BANKS AND SWITCHES
-    set rf [resistor rf_hg $rf_um [dict get $plan rf_hg_segments] parallel]
+    set rf [dict get $plan drawn_rf_hg]
     set rf [resistor_at $rf $x [expr {$y + 200}]]
-    set lg1 [resistor rf_lg1 $rf_um [dict get $plan rf_lg1_segments] parallel]
+    set lg1 [dict get $plan drawn_rf_lg1]
     set lg1 [resistor_at $lg1 [expr {[lindex [dict get $rf bbox] 2] + 300}] [expr {$y + 200}]]
-    set lg2 [resistor rf_lg2 $rf_um [dict get $plan rf_lg2_segments] parallel]
+    set lg2 [dict get $plan drawn_rf_lg2]
     set lg2 [resistor_at $lg2 [expr {[lindex [dict get $lg1 bbox] 2] + 300}] [expr {$y + 200}]]
     set x_r [dict get $plan x_r]
     if {[lindex [dict get $lg2 bbox] 2] + 300 > $x_r - 200} {
@@ -1288,12 +1326,11 @@ proc rfc::lna_layout::pins {} {
     rfc::rect via3 [expr {$x - 32}] [expr {$y_track - 32}] [expr {$x + 32}] [expr {$y_track + 32}]
     reach top vdd $x
     lappend ports [list vdd m4 $x [rfc::track_snap met4 [expr {$ey1 - 14}] -1]]
+    # vss leaves on the main riser itself, 4 um wide down to the edge
+    set x_vss [dict get $plan x_vss]
     set y_track [track_y bottom vss]
-    set x [free_column vss $x_lo $x_hi $y_track $ey0]
-    column vss $x $y_track $ey0 0
-    rfc::rect via3 [expr {$x - 32}] [expr {$y_track - 32}] [expr {$x + 32}] [expr {$y_track + 32}]
-    reach bottom vss $x
-    lappend ports [list vss m4 $x $y_pin]
+    metal m4 vss [expr {$x_vss - 400}] $ey0 [expr {$x_vss + 400}] $y_track
+    lappend ports [list vss m4 $x_vss $y_pin]
     return $ports
 }
 

@@ -43,11 +43,13 @@ if [[ -n $missing ]]; then
     exit 0
 fi
 
-for case in resistor steps reversed singular; do
-    run op "$case"
-done
-run pd resistor
-run pd steps
+# two runs at a time, because each spends seconds reading the models
+run op resistor & run op steps &
+wait
+run op reversed & run op singular &
+wait
+run pd resistor & run pd steps &
+wait
 
 # SUPPLY CURRENT BY HAND
 # 1.8 V over 1.2 kohm is 1.5 mA in every mode, and ibias is open

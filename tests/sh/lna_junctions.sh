@@ -231,7 +231,10 @@ if [[ $status -ne 0 ]] || ! grep -qx DONE "$work/tcl.out"; then
 fi
 
 # EXTRACTED ARRAYS AGAINST RFC::MOS_JUNCTIONS
-# signoff/primitives.toml reads the layouts from build/gds, which make writes.
+# signoff/primitives.toml reads the layouts from build/gds, which make writes. The netlists go
+# to the test's own folder, because blocks/lna/couplings.sh (lna_couplings.sh) writes its
+# own extraction of the same cell names to build/extracted.
+extracted=$work/extracted
 missing=""
 command -v signoff >/dev/null || missing="signoff is not on PATH"
 for cell in $cells; do
@@ -241,10 +244,7 @@ done
 row=$(junctions "$work/row.txt")
 [[ $row == !* ]] && missing="${missing:+$missing, }${row#! }"
 if [[ -z $missing ]]; then
-    for cell in $cells; do
-        rm -f "$root/build/extracted/$cell.spice"
-    done
-    if ! (cd "$root" && timeout 120 signoff extract signoff/primitives.toml $cells) >"$work/extract.log" 2>&1; then
+    if ! (cd "$root" && timeout 120 signoff extract signoff/primitives.toml $cells --to "$extracted") >"$work/extract.log" 2>&1; then
         missing="signoff extract failed: $(tail -n 2 "$work/extract.log" | tr '\n' ' ')"
     fi
 fi
@@ -253,7 +253,7 @@ for cell in $cells; do
         fail "junctions_$cell" "$missing"
         continue
     fi
-    summed=$(sums "$root/build/extracted/$cell.spice" "$cell")
+    summed=$(sums "$extracted/$cell.spice" "$cell")
     if [[ $summed == !* ]]; then
         fail "junctions_$cell" "${summed#! }"
         continue

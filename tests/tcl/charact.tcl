@@ -174,6 +174,46 @@ check garbled_log {
     refused {rfc::charact::parse_log [file join $scratch none.log] nfet_01v8 0.15 tt $corner} "*no file*none.log*"
 }
 
+# CORNER DECKS
+check deck_loads_library_once {
+    set corner [rfc::corner $limits tt]
+    set items {{a nfet_01v8 0.15 "" 0} {b pfet_01v8 0.5 0.4 0}}
+    set text [rfc::charact::deck tt $corner $items]
+    expect {[regexp -all -line {^\.lib } $text] == 1} "the library is loaded [regexp -all -line {^\.lib } $text] times"
+    foreach index {1 2} name {a b} device {nfet_01v8 pfet_01v8} {
+        expect {[regexp -line "^xdut_$index d_$index g_$index s_$index b_$index sky130_fd_pr__$device " $text]} "no finger $index of its own"
+        expect {[regexp -all -line "^echo \"table $name\"$" $text] == 1} "no single section for table $name"
+    }
+    refused {rfc::charact::deck tt $corner {{a nokit_01v8 0.15 "" 0}}} "*unknown device nokit_01v8*"
+}
+
+check corner_log_split {
+    set log [file join $scratch corner.log]
+    write_text $log "head\ntable a\nreach 1\ntable b\nreach 2\n"
+    set logs [rfc::charact::split_log $log {a b c}]
+    expect {[dict get $logs a] eq "head\nreach 1"} "table a got '[dict get $logs a]'"
+    expect {[dict get $logs b] eq "head\nreach 2\n"} "table b got '[dict get $logs b]'"
+    expect {[dict get $logs c] eq "head"} "table c with no section got '[dict get $logs c]'"
+    write_text $log "head\ntable b\nreach 2\ntable a\nreach 1\n"
+    set logs [rfc::charact::split_log $log {a b}]
+    expect {[dict get $logs a] eq "head\nreach 1\n" && [dict get $logs b] eq "head\nreach 2"} "sections in the other order mixed up"
+    write_text $log "head\ntable a\ntable a\n"
+    refused {rfc::charact::split_log $log {a b}} "*unexpected section 'table a'*"
+    write_text $log "head\ntable nokit\n"
+    refused {rfc::charact::split_log $log {a b}} "*unexpected section 'table nokit'*"
+    refused {rfc::charact::split_log [file join $scratch none.log] {a}} "*no file*none.log*"
+}
+
+# a table whose section is missing from its corner's log is refused, not left empty
+check missing_section_refused {
+    set corner [rfc::corner $limits tt]
+    set log [file join $scratch corner.log]
+    write_text $log "Doing analysis at TEMP = 27.000000\ntable a\nreach 1e-3\n"
+    set path [file join $scratch missing.log]
+    write_text $path [dict get [rfc::charact::split_log $log {a b}] b]
+    refused {rfc::charact::parse_log $path nfet_01v8 0.15 tt $corner} "*missing.log: no single reach line*"
+}
+
 check corners_file {
     set corners [rfc::read_corners $limits]
     expect {[dict size $corners] == 11} "[dict size $corners] corners, not 11"
