@@ -392,8 +392,10 @@ R35 was found while the sizing was re-centred against them.
        other benches with the 30 mismatch samples 26 core-minutes (signoff
        runs of 2026-12-23). CI therefore runs those rows on the extraction
        (signoff/lna.toml), and signoff/lna_extracted.toml runs the wake bench
-       and the spec faults outside it (doc/lna.rst, CI budget). The ac bench
-       was cut to the ten points that give its worst figures.
+       and the spec faults outside it (doc/lna.rst, CI budget), where one
+       wake run took 598 to 629 s. The ac bench was cut to the ten points
+       that give its worst figures. A clean-clone CI on 2 cores took 25 min
+       7 s with these rows (2026-12-23).
    * - R26
      - The allowance left out the couplings inside the arrays and the MiM
        plates. Each off LG switch finger couples about 0.3 fF from rf_out to

@@ -20,7 +20,7 @@ The sizes come from blocks/lna/lna.sizing, which the sizing study
 (doc/lna_sizing.rst) chose. blocks/lna/schematic.tcl writes the netlist
 views/spice/lna.spice, the symbol views/sym/lna.sym and the viewing schematic
 blocks/lna/lna.sch from it (``make lna``). Every element inside the cell is a
-kit device. The layout is not built yet.
+kit device. The layout is drawn from the same file (see Layout).
 
 Junctions
 ---------
@@ -416,6 +416,42 @@ current, so the devices run at twice the density and gm falls by less than
 half. The plan's fault table assumed the current would halve with the
 fingers, which was true of the Mp-mirror bias it had then.
 
+The same four entries run on the layout's extraction in
+signoff/lna_extracted.toml, where each build writes the netlist and the layout
+from the patched sizing and extracts it again (run of 2026-12-23):
+
+====================  ============  ========================================
+Entry                 Row           Result on the extraction
+====================  ============  ========================================
+rf_halved             spec:gain     not caught: 15.15 dB at worst (ff_hot);
+                                    listed as pending
+rf_halved_nf          spec:nf       caught
+input_fingers_        spec:nf       caught: 5.02 dB at ss_hot
+halved_nf
+input_fingers_        spec:s11      not caught: -11.64 dB at worst
+halved_s11                          (fs_hot), better than without the
+                                    fault; listed as pending
+====================  ============  ========================================
+
+The input fingers entries were run again after the generator change below,
+in a copy of signoff/lna_extracted.toml without the wake bench (same day),
+because signoff runs every bench once without the fault first. S11 improves
+under the fault, so only the noise row catches it. The halved devices put
+less capacitance on g and rf_out, which limit S11 after extraction, but the
+fault's own netlist was not broken down.
+
+The first run of the input fingers entries failed in their build, because
+the layout generator put as many source and drain columns on the halved Mp
+and Mn as on the full ones and found no free column. The column counts now
+follow the finger counts, a part of a bus with no free column is left out
+when its neighbours reach the same bus, and the banks are drawn before the
+units so that the rf_out trunk stands right of them on a narrower core. The
+committed layout is unchanged by this. The layout of the halved sizing passes
+LVS but has met4 spacing errors near the unit 0 p group, which the routing
+claims do not see because the shape comes from a placed cell. The fault
+checks the spec rows only, so the errors do not change its result, but they
+are a weakness of the generator at other sizes.
+
 The two faults of the layout are patches of blocks/lna/layout.tcl in
 signoff/lna.toml. feedback_contact_open leaves out the via stack from the RF
 bank to g, and LVS finds g split in two, with the RF_HG segments on a net of
@@ -594,15 +630,39 @@ by hand (8.42 aF/um2 of area and 36.68 aF/um of perimeter), and a feed of
 CI budget
 ---------
 
-One bench run on the extraction takes 20 to 30 s to read the netlist (about
-1600 devices and 53000 resistors) before it simulates. The ac bench at tt on
-the first layout took 4 min with 81 points per mode, so it was cut to nine points across the band
-for S11 and one at 915 MHz for each gain, which gives the schematic's worst
-figures exactly. The whole run of signoff/lna_extracted.toml took 22 min 46 s
-on 8 cores (156 core-minutes), and its ac bench alone 20 min on 2 cores. The
-wake bench on the extraction at tt did not end within signoff's 30 minutes,
-and a 20 ns stretch of it had not ended after 34 minutes on one core. A CI of
-60 minutes on 2 cores cannot hold this, so CI runs signoff/lna.toml (the
-layout's checks and faults) and signoff/lna_schematic.toml (the schematic's
-rows and the spec faults), and the extracted rows run outside it.
+One bench run on the extraction reads the netlist (about 1600 devices and
+56000 resistors) before it simulates. With Sparse the ac bench at tt took
+7 min and the wake bench did not end within 30 min. KLU solves the same
+netlist with the same figures (the ac bench at ff_hot gave S11 -9.1127 dB and
+gain 17.1174 dB with both solvers on the first layout's netlist) in 48 s, so every LNA deck but noise sets
+``.option klu``. ngspice 45 does not run .noise under KLU, and the noise bench
+takes about 30 s with Sparse. The ac bench was cut to nine points across the
+band for S11 and one at 915 MHz for each gain, which gives the schematic's
+worst figures exactly.
 
+signoff/lna.toml therefore runs op, pd, ac and noise on the extraction at the
+eleven corners and the 30 mismatch samples in CI. The wake bench takes 598 to
+629 s of transient per corner with KLU, about 110 core-minutes for the eleven
+corners, so it runs in signoff/lna_extracted.toml outside CI (31 min on 6
+cores with the faults, 2026-12-23).
+
+A clean-clone CI of 2026-12-23 (``taskset -c 0,1``, empty HOME, the commit
+that added these runs) took 25 min 7 s:
+
+======================  ========
+Stage                   Time (s)
+======================  ========
+build                   7
+tests                   394
+check-layout            16
+signoff-primitives      175
+signoff-lna             872
+parasitics              1
+signoff-lna-schematic   42
+======================  ========
+
+The tests and the primitives were made faster first. The device tables come
+from one ngspice run per corner (44 s against 247 s), the pair bench ends its
+sweep past both crossings (8 s a run against 16 s), and tests/run runs two
+scripts at a time, keeping alone those that start parallel jobs of their
+own. The CI before these changes took 18 min 46 s without the extracted rows.
