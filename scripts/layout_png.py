@@ -1,4 +1,3 @@
-# Renders a GDS to PNG with the kit's layer colours, for the documentation.
 import argparse
 import os
 import sys
