@@ -8,7 +8,7 @@ LNA = blocks/lna/schematic.tcl blocks/lna/lna.sizing blocks/lna/bias.tcl lib/vie
 
 .PHONY: all views gds test tests check-layout signoff signoff-extracted charact sizing lna lna-state allowance parasitics crossings layout-png couplings wake-plot clean
 
-all: build/.views build/.lna build/.lna_layout gds
+all: build/.views build/.lna build/.lna_layout gds build/rtl/sequencer.so build/rtl/sequencer.vvp
 
 # views of every catalogue cell
 build/.views: $(SOURCES)
@@ -36,6 +36,18 @@ build/.lna_layout: build/.views blocks/lna/layout.tcl blocks/lna/lna.sizing bloc
 gds: build/.views build/.lna_layout scripts/gds.tcl
 	rm -rf build/gds
 	$(MAGIC) scripts/gds.tcl
+
+# the sequencer for the wake bench: a shared library for d_cosim by ngspice's Verilator script,
+# and an Icarus image for the same model's VPI route
+build/rtl/sequencer.so: blocks/lna/rtl/sequencer.v
+	mkdir -p build/rtl
+	rm -rf build/rtl/sequencer.so build/rtl/sequencer_obj_dir
+	cd build/rtl && ngspice vlnggen ../../blocks/lna/rtl/sequencer.v >vlnggen.log 2>&1; \
+		if [ ! -s sequencer.so ]; then tail -n 20 vlnggen.log; exit 1; fi
+
+build/rtl/sequencer.vvp: blocks/lna/rtl/sequencer.v
+	mkdir -p build/rtl
+	iverilog -g2005 -o $@ $<
 
 # copy the built views over the committed ones
 views: build/.views build/.lna build/.lna_layout
@@ -113,7 +125,7 @@ couplings: build/.views
 	bash blocks/lna/couplings.sh
 
 # the schematic with the wiring allowance at the corners and crossings, against its margins
-allowance:
+allowance: build/rtl/sequencer.so
 	tclsh blocks/lna/allowance.tcl
 
 # the wiring of the layout's "rc" extraction per net against the allowance, from the netlist
@@ -140,7 +152,7 @@ layout-png: gds
 
 # the wake bench at tt and CORNER, per-cycle gain, bias nodes and enables in build/lna/wake_*.png
 CORNER = sf_hot
-wake-plot:
+wake-plot: build/rtl/sequencer.so
 	python3 benches/wake_plot.py --corner $(CORNER)
 
 # Each stage prints its wall time, and the first stage to fail stops the run.

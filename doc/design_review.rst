@@ -13,7 +13,9 @@ R14 and R15 with lines of its report, and the op, pd, ac and noise benches
 and the two spec faults have run on the LNA schematic (rows R1, R3 to R6, R8
 and R10). The wake bench and the layout exist, the layout's rows are measured
 after extraction in CI but for wake, which runs on the extraction outside it,
-and the sequencer and the charge pump are not built yet, so the runs through them named in rows R1 to R11 have not been run. R12 was found on the
+the sequencer drives the wake bench (rows R2, R7 and R11), and the charge
+pump is not built yet, so the runs through it named in rows R1 to R11 have
+not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -64,12 +66,14 @@ R35 was found while the sizing was re-centred against them.
        own, since RB and Cp filter it. Because the headers and not the gates
        switch the slices, the Cp charge moves during the bias wait. The wake
        budget counts charge over current.
-     - wake bench, row wake, at every corner, starting from the power-down
-       DC state with wake 1 ps after a clock edge. Not run yet. The state is
-       prepared: benches/lna_pd_state.ic, the .op of the pd bench at tt
-       written by blocks/lna/pd_state.tcl (pb and every Mp gate at 1.749 V,
-       vcas at 0.175 V). In scheme c the pb generator carries 58 uA and the
-       header replica 50 uA, not the 64 uA of the plan.
+     - wake bench, row wake, at every corner from the power-down DC state,
+       with the enables from the sequencer through d_cosim and wake 1 ps
+       after a clock edge: 129.1 to 147.7 ns on the schematic
+       (signoff/lna_schematic.toml, in CI), and 144.4 to 169.5 ns on the
+       extraction with the enables as ideal steps at the sequencer's timing
+       (signoff/lna_extracted.toml, outside CI), both 2026-12-23. With the
+       sequencer the extracted run did not end within 30 minutes. The pb generator carries 58 uA and the header
+       replica 50 uA, not the 64 uA of the plan.
    * - R3
      - With RF near 404 ohm for a 17 dB gain, the NF at 85 C came to 4.4 to
        4.9 dB before any layout. The RF share of a matched stage is
@@ -134,9 +138,11 @@ R35 was found while the sizing was re-centred against them.
      - medium
      - bias_en is the OR of wake and a hold bit that the state machine owns.
        A pulse that the synchroniser misses then leaves the bias off.
-     - Icarus testbench of the sequencer with a sub-cycle wake pulse, a wake
-       during shutdown, reset in mid-sequence and every mode change. Not run
-       yet.
+     - tests/sh/sequencer.sh (Icarus, 45 cases on BIAS_WAIT 1 and 3): two
+       sub-cycle wake pulses, a wake during and at the end of shutdown, reset
+       in the middle of wake, awake and shutdown, and all twelve mode
+       changes. The planted fault that leaves the hold bit out fails 11
+       cases.
    * - R8
      - The ideal-bias runs already spread the supply current from 2.8 to
        3.6 mA before any bias branch was counted. This left 5 % to the 4 mA
@@ -188,7 +194,11 @@ R35 was found while the sizing was re-centred against them.
        measured against the HG gain from .ac at the same corner and on the
        same netlist. The bench fails if the tone at the end of the run is
        not within 1 dB of that gain.
-     - wake bench, row wake, once the bench is built. Not run yet.
+     - benches/wake.sp with benches/settle.py: settle_ns against the .ac
+       gain of the same corner and netlist, and the run refused when the
+       last cycle is more than 1 dB off (tests/sh/lna_wake.sh). Run with the
+       sequencer at every corner on the schematic in CI and on the extraction
+       outside it (2026-12-23).
    * - R12
      - With resistance extraction ("rc"), Magic puts its diffusion contact
        resistance (185 ohm per ndc cut, 585 ohm per pdc cut) in series with

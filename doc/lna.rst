@@ -223,16 +223,16 @@ the eleven corners and at the crossings, and the op bench over 30 mismatch
 samples at tt, and writes build/lna/allowance.txt with the worst corner of
 each row against the margins of the schematic:
 
-=====================  ==================  ==================
-Row                    Eleven corners      Crossings
-=====================  ==================  ==================
-S11                    at most -11 dB      at most -10.3 dB
-NF                     at most 4.2 dB      at most 4.4 dB
-gain                   at least 16 dB      at least 15 dB
-HG current             at most 3.7 mA      (not a margin)
-settle_ns              at most 180 ns      at most 180 ns
-HG current, 30 samples within 5 % of mean
-=====================  ==================  ==================
+=======================  ==================  ==================
+Row                      Eleven corners      Crossings
+=======================  ==================  ==================
+S11                      at most -11 dB      at most -10.3 dB
+NF                       at most 4.2 dB      at most 4.4 dB
+gain                     at least 16 dB      at least 15 dB
+HG current               at most 3.7 mA      (not a margin)
+settle_ns                at most 180 ns      at most 180 ns
+HG current, 30 samples   within 5 % of mean
+=======================  ==================  ==================
 
 The crossings are ff at 85 C and 1.62 V, ff at -40 and 85 C with R and C
 high, and ss at -40 and 85 C with R and C low, each a [[corner]] of
@@ -339,9 +339,13 @@ RB of 8 um, so the charge into pb is 40 % smaller. At the earlier point
 207.8 ns at sf_hot and 212.2 ns at ff_hot_rc_high.
 
 benches/wake.sp runs .ac at 915 MHz in HG for the target gain, then a 300 ns
-transient from the power-down DC state with bias_en at 2.001 ns, every
-slice_en at 96.001 ns, lg low, a -40 dBm tone at 915 MHz from the 50 ohm
-source, the 100 fF load and a 50 ps step limit. benches/settle.py fits each
+transient from the power-down DC state with the enables driven by the
+sequencer (see Sequencer below) through d_cosim, a -40 dBm tone at 915 MHz
+from the 50 ohm source, the 100 fF load and a 50 ps step limit. A clock edge
+falls at 2.000 ns and wake rises 1 ps later, the worst phase, so bias_en
+rises at 2.05 ns and the slices at 95.85 ns. The figures below up to the
+Sequencer section were made with the enables as ideal steps at the same
+timing (bias_en at 2.001 ns, every slice_en at 96.001 ns). benches/settle.py fits each
 RF cycle of rf_out with the tone and a quadratic drift, and prints settle_ns,
 the time from the bias_en edge (at half swing) to the end of the last cycle
 whose gain lies more than 1 dB from the .ac gain. It refuses the run when the
@@ -382,6 +386,84 @@ changes cost 57 uA of supply in HG (the larger replica) and leave the
 power-down current at 0.40 uA. Cp is 8 MiM units smaller in all, about
 1000 um2 less.
 
+Sequencer
+---------
+
+blocks/lna/rtl/sequencer.v is the mode and wake sequencer. It runs on the
+32 MHz reference clock and is not part of the layout.
+
+=============  =========  =================================================
+Signal         Direction  Description
+=============  =========  =================================================
+clk            input      32 MHz
+rst_n          input      asynchronous reset, active low
+wake           input      high to be awake, asynchronous
+mode[1:0]      input      0 HG, 1 LG1, 2 LG2, 3 as LG2, synchronous to clk
+bias_en        output     rst_n and (wake or the hold bit)
+slice_en[2:0]  output     per mode, as in the Modes table
+lg[1:0]        output     per mode, as in the Modes table
+ready          output     high while the enables equal the mode's set
+=============  =========  =================================================
+
+wake passes a two-flop synchroniser. The states are POWER_DOWN, BIAS, AWAKE
+and SHUTDOWN. When the synchronised wake appears the hold bit is set, and
+after BIAS_WAIT cycles (default 1) the mode's slices and lg are switched on
+together. With the default, the slices come on at the third clock edge after
+wake, 93.75 ns after a wake that just misses an edge. BIAS is skipped for a
+wait of one cycle, because the cycle in which the hold is set is the wait.
+When wake falls, the slices and lg go off first, and the hold clears after
+the wait. A wake during shutdown starts again at the bias step, and a wake
+pulse shorter than a clock leaves nothing on, because the hold samples the
+synchroniser and bias_en is wake or the hold (design review R7). A mode
+change while awake switches on the new enables for one cycle beside the old
+ones, then drops the old ones.
+
+tests/sh/sequencer.sh compiles tests/rtl/sequencer_tb.v with Icarus and runs
+45 self-checking cases on two instances (BIAS_WAIT 1 and 3). The cases cover
+sub-cycle wake pulses, wake in each mode with the latency checked to the edge,
+the outputs of every mode against the Modes table, all twelve mode changes
+with the overlap cycle, shutdown order, wake during and at the end of
+shutdown, reset in the middle of wake, awake and shutdown, and two planted
+faults applied to a copy (the hold bit left out, and break-before-make mode
+changes), which fail 11 and 13 cases. ``verilator --lint-only -Wall`` finds
+nothing.
+
+``make`` compiles the sequencer for d_cosim with ngspice's Verilator script
+(build/rtl/sequencer.so) and with Icarus (build/rtl/sequencer.vvp).
+benches/wake.sp uses the first, with bridges of 1 ps in and 100 ps edges out.
+tests/sh/lna_wake_cosim.sh runs the bench at tt on the schematic through both
+routes: settle_ns is 130.19 ns both ways, and the sequencer's latency from
+wake to slice_en0 93.80 ns. libvvp runs one simulation per process, so the
+Icarus run takes the transient alone with the Verilator run's .ac gain as its
+target. Icarus holds an input at x until it first changes, so the bench pulses
+wake and mode once inside the reset.
+
+On the schematic with the sequencer (``signoff sim signoff/lna_schematic.toml
+wake``, 2026-12-23) the row holds at every corner, and the sequencer's latency
+is 93.80 ns at each. On the extraction the bench with the sequencer did not
+end: a 40 ns stretch at tt ran more than 5 min against 74 s with the enables
+as ideal steps, with XSPICE's trtol of 1 or the usual 7 alike, and the cause
+is not found. The extracted column is therefore the run with ideal steps at
+the sequencer's timing (signoff run of signoff/lna_extracted.toml,
+2026-12-23), and the row stays listed for the extraction.
+
+=========  ================  ================  ==========
+Corner     Schematic with    Extracted, ideal  tran_s
+           sequencer (ns)    steps (ns)
+=========  ================  ================  ==========
+tt         130.19            146.6             608
+tt_cold    130.19            149.9             608
+tt_hot     146.58            167.3             613
+ss_cold    131.28            151.0             629
+ss_hot     141.12            163.0             610
+ff_cold    129.09            146.6             600
+ff_hot     147.67            168.4             620
+sf_cold    133.47            161.9             604
+sf_hot     147.67            169.5             610
+fs_cold    129.09            144.4             609
+fs_hot     138.93            159.7             598
+=========  ================  ================  ==========
+
 Faults
 ------
 
@@ -398,9 +480,9 @@ Entry                 Row           Result on the schematic
 rf_halved             spec:gain     not caught: 15.04 dB at worst (ff_hot);
                                     listed as pending
 rf_halved_nf          spec:nf       caught: 4.64 dB at ss_hot
-input_fingers_        spec:nf       not caught: 4.33 dB at worst (ss_hot),
+input_fingers\_       spec:nf       not caught: 4.33 dB at worst (ss_hot),
 halved_nf                           from 3.72 dB; listed as pending
-input_fingers_        spec:s11      not caught: -17.16 dB at worst (ss_hot)
+input_fingers\_       spec:s11      not caught: -17.16 dB at worst (ss_hot)
 halved_s11                          against -17.81 dB; listed as pending
 ====================  ============  ========================================
 
@@ -426,9 +508,9 @@ Entry                 Row           Result on the extraction
 rf_halved             spec:gain     not caught: 15.15 dB at worst (ff_hot);
                                     listed as pending
 rf_halved_nf          spec:nf       caught
-input_fingers_        spec:nf       caught: 5.02 dB at ss_hot
+input_fingers\_       spec:nf       caught: 5.02 dB at ss_hot
 halved_nf
-input_fingers_        spec:s11      not caught: -11.64 dB at worst
+input_fingers\_       spec:s11      not caught: -11.64 dB at worst
 halved_s11                          (fs_hot), better than without the
                                     fault; listed as pending
 ====================  ============  ========================================
@@ -644,7 +726,12 @@ signoff/lna.toml therefore runs op, pd, ac and noise on the extraction at the
 eleven corners and the 30 mismatch samples in CI. The wake bench takes 598 to
 629 s of transient per corner with KLU, about 110 core-minutes for the eleven
 corners, so it runs in signoff/lna_extracted.toml outside CI (31 min on 6
-cores with the faults, 2026-12-23).
+cores with the faults, 2026-12-23). A longer step limit does not help within
+the plan's rule. At sf_hot on the schematic with the sequencer, the gain of
+the cycles around the slices' enable moved from a 20 ps run by up to 0.28 dB
+at the present 50 ps, 0.56 dB at 100 ps and 0.71 dB at 150 ps, against the
+0.1 dB allowed, although settle_ns moved by one RF cycle at most (147.67 ns
+at 20 and 50 ps, 148.77 ns at 100 and 150 ps).
 
 A clean-clone CI of 2026-12-23 (``taskset -c 0,1``, empty HOME, the commit
 that added these runs) took 25 min 7 s:

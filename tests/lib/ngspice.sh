@@ -50,3 +50,11 @@ figure() {
         }
     ' "$1"
 }
+
+# empty when VALUE is within TOLERANCE (absolute) of HAND, else why
+near_absolute() {
+    awk -v value="$1" -v hand="$2" -v tolerance="$3" -v name="$4" 'BEGIN {
+        if (value ~ /^!/) print name ": " value
+        else if (!(value - hand <= tolerance && hand - value <= tolerance)) print name " " value ", not " hand
+    }'
+}

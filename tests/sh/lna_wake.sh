@@ -13,14 +13,6 @@ fail() { echo "FAIL lna_wake.$1: $2"; }
 
 source "$root/tests/lib/ngspice.sh"
 
-# empty when VALUE is within TOLERANCE (absolute) of HAND, else why
-near() {
-    awk -v value="$1" -v hand="$2" -v tolerance="$3" -v name="$4" 'BEGIN {
-        if (value ~ /^!/) print name ": " value
-        else if (!(value - hand <= tolerance && hand - value <= tolerance)) print name " " value ", not " hand
-    }'
-}
-
 # PREREQUISITES
 if ! command -v python3 >/dev/null || [[ ! -s $settle ]]; then
     for name in rise fall rise_ramp fall_ramp again_big_first again_small_first end_low_in end_high_in \
@@ -96,10 +88,10 @@ settles() {
         fail "$1" "refused: $(tr '\n' ' ' <"$work/$1.err")"
         return
     fi
-    why=$(near "$(figure "$out" settle_ns 1 1)" "$2" "$cycle_ns" settle_ns)
-    [[ -z $why ]] && why=$(near "$(figure "$out" final_gain_db 1 1)" "$3" 0.02 final_gain_db)
-    [[ -z $why ]] && why=$(near "$(figure "$out" wake_ns 1 1)" "$wake_ns" 0.001 wake_ns)
-    [[ -z $why ]] && why=$(near "$(figure "$out" tran_s 1 1)" 1.25 0.005 tran_s)
+    why=$(near_absolute "$(figure "$out" settle_ns 1 1)" "$2" "$cycle_ns" settle_ns)
+    [[ -z $why ]] && why=$(near_absolute "$(figure "$out" final_gain_db 1 1)" "$3" 0.02 final_gain_db)
+    [[ -z $why ]] && why=$(near_absolute "$(figure "$out" wake_ns 1 1)" "$wake_ns" 0.001 wake_ns)
+    [[ -z $why ]] && why=$(near_absolute "$(figure "$out" tran_s 1 1)" 1.25 0.005 tran_s)
     [[ -z $why ]] && pass "$1" || fail "$1" "$why"
 }
 
@@ -247,7 +239,7 @@ samples = [0.7 + 50e6 * k * step + 12.3e-3 * math.sin(2 * math.pi * k * step / p
            for k in range(settle.SAMPLES_PER_CYCLE)]
 print(f"{settle.amplitude(samples, step, period):.6e}")
 ' 2>&1)
-why=$(near "$fitted" 12.3e-3 "$(awk 'BEGIN { print 0.005 * 12.3e-3 }')" amplitude)
+why=$(near_absolute "$fitted" 12.3e-3 "$(awk 'BEGIN { print 0.005 * 12.3e-3 }')" amplitude)
 [[ -z $why ]] && pass amplitude_hand || fail amplitude_hand "$why"
 
 # REAL RUN AT TT
@@ -296,8 +288,8 @@ else
     for value in "$settle_ns" "$final_db" "$tran_s" "$hg_db"; do
         [[ $value == !* ]] && why="${why:+$why, }$value"
     done
-    [[ -z $why ]] && why=$(near "$settle_ns" 175 125 settle_ns)
-    [[ -z $why ]] && why=$(near "$final_db" "$hg_db" 1 "final_gain_db against hg_gain_db $hg_db")
+    [[ -z $why ]] && why=$(near_absolute "$settle_ns" 175 125 settle_ns)
+    [[ -z $why ]] && why=$(near_absolute "$final_db" "$hg_db" 1 "final_gain_db against hg_gain_db $hg_db")
     if [[ -z $why ]]; then
         echo "real run at tt: settle_ns $settle_ns, final_gain_db $final_db, hg_gain_db $hg_db, tran_s $tran_s"
         pass real_run_tt

@@ -8,7 +8,7 @@ To place a cell in an xschem schematic, add views/sym to `XSCHEM_LIBRARY_PATH` (
 
 ## Set-up
 
-On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayout, ngspice, the sky130A PDK under `$PDK_ROOT`) and the `signoff` command:
+On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayout, ngspice with its d_cosim code model and Verilator script, Icarus Verilog, Verilator, the sky130A PDK under `$PDK_ROOT`) and the `signoff` command:
 
     git clone <this repository> main && cp -r <shared> shared
     cd main && bash .ci/run
@@ -19,7 +19,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 
 | Command | What it does |
 |---|---|
-| `make` | draws every catalogue cell into build/ (mag, spice, lef, sym), writes the LNA's schematic views beside them, draws the LNA layout (blocks/lna/layout.tcl: build/mag/lna.mag, build/lef/lna.lef and the list of its rings, build/mag/lna.rings), and writes build/gds/CELL.gds for every .mag |
+| `make` | draws every catalogue cell into build/ (mag, spice, lef, sym), writes the LNA's schematic views beside them, draws the LNA layout (blocks/lna/layout.tcl: build/mag/lna.mag, build/lef/lna.lef and the list of its rings, build/mag/lna.rings), writes build/gds/CELL.gds for every .mag, and compiles the mode and wake sequencer (blocks/lna/rtl/sequencer.v) for d_cosim with ngspice's Verilator script (build/rtl/sequencer.so) and with Icarus (build/rtl/sequencer.vvp) for the wake bench |
 | `make views` | copies the built views over views/, the LNA's .mag and LEF among them, to be committed after a generator change |
 | `make lna` | writes the LNA's SPICE view, xschem symbol and viewing schematic (views/spice/lna.spice, views/sym/lna.sym, blocks/lna/lna.sch) from blocks/lna/lna.sizing |
 | `make sizing` | reruns the LNA sizing (blocks/lna/sizing.tcl): blocks/lna/lna.sizing from the point it holds, and the nodal model's report on it in build/lna/sizing_report.txt; `tclsh blocks/lna/sizing.tcl --sweep FILE` reports the model's own pick instead and writes no sizing |
