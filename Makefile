@@ -155,6 +155,11 @@ CORNER = sf_hot
 wake-plot: build/rtl/sequencer.so
 	python3 benches/wake_plot.py --corner $(CORNER)
 
+# The wake bench on the extraction takes about 12 minutes a corner, so CI runs it at the two
+# slowest corners there (169.5 and 168.4 ns in the signoff run of 2026-12-23), and signoff
+# sim fails the stage when the row misses at either.
+WAKE_CORNERS = sf_hot,ff_hot
+
 # Each stage prints its wall time, and the first stage to fail stops the run.
 test:
 	@bash scripts/stage.sh build $(MAKE) --no-print-directory all
@@ -164,6 +169,7 @@ test:
 	@bash scripts/stage.sh signoff-lna signoff run signoff/lna.toml
 	@bash scripts/stage.sh parasitics $(MAKE) --no-print-directory parasitics
 	@bash scripts/stage.sh signoff-lna-schematic signoff run signoff/lna_schematic.toml
+	@bash scripts/stage.sh wake-extracted signoff sim signoff/lna_extracted.toml wake --corner $(WAKE_CORNERS)
 
 clean:
 	rm -rf build

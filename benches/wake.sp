@@ -35,11 +35,17 @@ Abridge_in [clk rst_n wake mode mode] [d_clk d_rst_n d_wake d_mode1 d_mode0] to_
 Aseq [d_clk d_rst_n d_wake d_mode1 d_mode0] [d_bias_en d_slice2 d_slice1 d_slice0 d_lg1 d_lg0 d_ready]
 + sequencer
 Abridge_out [d_bias_en d_slice2 d_slice1 d_slice0 d_lg1 d_lg0 d_ready]
-+ [seq_bias_en seq_slice2 seq_slice1 seq_slice0 lg1 lg0 ready] to_analog
++ [dac_bias_en dac_slice2 dac_slice1 dac_slice0 lg1 lg0 ready] to_analog
 
 * ENABLES
 * The series sources hold the HG levels for .op and .ac and add nothing in the transient,
-* which starts from the sequencer in reset, the power-down DC state.
+* which starts from the sequencer in reset, the power-down DC state. Each bridge drives its
+* source through 1 ohm: with the bridge's output node between two ideal sources the extracted
+* run took several times as long for the same figures.
+Rbias_en dac_bias_en seq_bias_en 1
+Rslice2 dac_slice2 seq_slice2 1
+Rslice1 dac_slice1 seq_slice1 1
+Rslice0 dac_slice0 seq_slice0 1
 Vbias_en bias_en seq_bias_en dc {vdd} pwl(0 0)
 Vslice2 slice_en2 seq_slice2 dc {vdd} pwl(0 0)
 Vslice1 slice_en1 seq_slice1 dc {vdd} pwl(0 0)

@@ -11,11 +11,11 @@ from a second review.
 The LNA's sizing (blocks/lna/sizing.tcl) covers rows R3 to R6, R8, R10,
 R14 and R15 with lines of its report, and the op, pd, ac and noise benches
 and the two spec faults have run on the LNA schematic (rows R1, R3 to R6, R8
-and R10). The wake bench and the layout exist, the layout's rows are measured
-after extraction in CI but for wake, which runs on the extraction outside it,
-the sequencer drives the wake bench (rows R2, R7 and R11), and the charge
-pump is not built yet, so the runs through it named in rows R1 to R11 have
-not been run. R12 was found on the
+and R10). The layout's rows are measured after extraction in CI, all but
+wake at the eleven corners and wake at its two slowest, and wake at all
+eleven outside CI. The sequencer drives the wake bench (rows R2, R7 and
+R11). The charge pump is not built yet, so the runs through it named in rows
+R1 to R11 have not been run. R12 was found on the
 first primitives, the MOS finger array and the rings, in the signoff run of
 ``signoff/primitives.toml`` (bench ``array``) of 2026-12-22. R13 to R15 were
 measured on the LNA input devices drawn by ``mos_array`` and extracted by
@@ -70,10 +70,10 @@ R35 was found while the sizing was re-centred against them.
        with the enables from the sequencer through d_cosim and wake 1 ps
        after a clock edge: 129.1 to 147.7 ns on the schematic
        (signoff/lna_schematic.toml, in CI), and 144.4 to 169.5 ns on the
-       extraction with the enables as ideal steps at the sequencer's timing
-       (signoff/lna_extracted.toml, outside CI), both 2026-12-23. With the
-       sequencer the extracted run did not end within 30 minutes. The pb generator carries 58 uA and the header
-       replica 50 uA, not the 64 uA of the plan.
+       extraction (signoff run of signoff/lna_extracted.toml, outside CI,
+       where sf_hot and ff_hot also run in CI), both 2026-12-23. The pb
+       generator carries 58 uA and the header replica 50 uA, not the 64 uA
+       of the plan.
    * - R3
      - With RF near 404 ohm for a 17 dB gain, the NF at 85 C came to 4.4 to
        4.9 dB before any layout. The RF share of a matched stage is
@@ -197,8 +197,10 @@ R35 was found while the sizing was re-centred against them.
      - benches/wake.sp with benches/settle.py: settle_ns against the .ac
        gain of the same corner and netlist, and the run refused when the
        last cycle is more than 1 dB off (tests/sh/lna_wake.sh). Run with the
-       sequencer at every corner on the schematic in CI and on the extraction
-       outside it (2026-12-23).
+       sequencer at every corner on the schematic in CI, and on the
+       extraction by the signoff run of signoff/lna_extracted.toml outside
+       CI and at sf_hot and ff_hot in CI (2026-12-23). Every final cycle was
+       within 0.17 dB of the .ac gain of its corner on the extraction.
    * - R12
      - With resistance extraction ("rc"), Magic puts its diffusion contact
        resistance (185 ohm per ndc cut, 585 ohm per pdc cut) in series with
@@ -403,9 +405,11 @@ R35 was found while the sizing was re-centred against them.
        runs of 2026-12-23). CI therefore runs those rows on the extraction
        (signoff/lna.toml), and signoff/lna_extracted.toml runs the wake bench
        and the spec faults outside it (doc/lna.rst, CI budget), where one
-       wake run took 598 to 629 s. The ac bench was cut to the ten points
-       that give its worst figures. A clean-clone CI on 2 cores took 25 min
-       7 s with these rows (2026-12-23).
+       wake run with the sequencer took 711 to 777 s. LU factorisation of
+       the vss and vdd meshes takes most of it. CI runs the wake bench at the
+       two slowest corners. The ac bench was cut to the ten points that give
+       its worst figures. A clean-clone CI on 2 cores took 25 min 7 s with
+       these rows and without the wake stage (2026-12-23).
    * - R26
      - The allowance left out the couplings inside the arrays and the MiM
        plates. Each off LG switch finger couples about 0.3 fF from rf_out to

@@ -440,29 +440,44 @@ wake and mode once inside the reset.
 
 On the schematic with the sequencer (``signoff sim signoff/lna_schematic.toml
 wake``, 2026-12-23) the row holds at every corner, and the sequencer's latency
-is 93.80 ns at each. On the extraction the bench with the sequencer did not
-end: a 40 ns stretch at tt ran more than 5 min against 74 s with the enables
-as ideal steps, with XSPICE's trtol of 1 or the usual 7 alike, and the cause
-is not found. The extracted column is therefore the run with ideal steps at
-the sequencer's timing (signoff run of signoff/lna_extracted.toml,
-2026-12-23), and the row stays listed for the extraction.
+is 93.80 ns at each. The first deck with the sequencer did not end on the
+extraction: a 40 ns stretch at tt ran more than 5 min against 74 s with the
+enables as ideal steps. Each bridge output then sat between two ideal
+sources, the bridge and the series source that holds the HG level for .op
+and .ac. Each bridge now drives its series source through 1 ohm. The
+schematic's figures are unchanged (130.19 ns at tt on both routes), and the
+extracted run ends in about 12 minutes a corner.
 
-=========  ================  ================  ==========
-Corner     Schematic with    Extracted, ideal  tran_s
-           sequencer (ns)    steps (ns)
-=========  ================  ================  ==========
-tt         130.19            146.6             608
-tt_cold    130.19            149.9             608
-tt_hot     146.58            167.3             613
-ss_cold    131.28            151.0             629
-ss_hot     141.12            163.0             610
-ff_cold    129.09            146.6             600
-ff_hot     147.67            168.4             620
-sf_cold    133.47            161.9             604
-sf_hot     147.67            169.5             610
-fs_cold    129.09            144.4             609
-fs_hot     138.93            159.7             598
-=========  ================  ================  ==========
+The signoff run of signoff/lna_extracted.toml of 2026-12-23 (seven runs at a
+time on 8 cores) measured the row on the extraction with the sequencer at the
+eleven corners. Every corner settles within 170 ns, worst 169.53 ns at sf_hot,
+and the sequencer's latency is 93.80 ns at each. The figures agree with the
+earlier extracted run with ideal steps at the sequencer's timing within one
+RF cycle. The Icarus route on the same extraction at tt (the transient of
+that run's deck, with the Verilator run's .ac gain, run once outside CI) gave
+146.580 ns against 146.581 ns, and 93.80 ns for the sequencer.
+
+=========  ================  ================  ==========  ================
+Corner     Schematic with    Extracted with    tran_s      Extracted, ideal
+           sequencer (ns)    sequencer (ns)                steps (ns)
+=========  ================  ================  ==========  ================
+tt         130.19            146.58            764         146.6
+tt_cold    130.19            148.77            764         149.9
+tt_hot     146.58            167.35            777         167.3
+ss_cold    131.28            150.95            772         151.0
+ss_hot     141.12            161.88            750         163.0
+ff_cold    129.09            146.58            754         146.6
+ff_hot     147.67            168.44            761         168.4
+sf_cold    133.47            161.88            716         161.9
+sf_hot     147.67            169.53            741         169.5
+fs_cold    129.09            144.40            728         144.4
+fs_hot     138.93            159.70            711         159.7
+=========  ================  ================  ==========  ================
+
+CI runs the wake bench on the extraction at sf_hot and ff_hot, the two
+slowest corners, through ``signoff sim`` (stage wake-extracted of ``make
+test``), which fails when the row misses. The eleven corners do not fit in CI
+(see CI budget), so the row stays listed for signoff/lna.toml.
 
 Faults
 ------
@@ -515,9 +530,10 @@ halved_s11                          (fs_hot), better than without the
                                     fault; listed as pending
 ====================  ============  ========================================
 
-The input fingers entries were run again after the generator change below,
-in a copy of signoff/lna_extracted.toml without the wake bench (same day),
-because signoff runs every bench once without the fault first. S11 improves
+The four entries ran again in the signoff run of signoff/lna_extracted.toml
+with the sequencer in the wake bench (same day), with the same results
+(rf_halved_nf caught at 5.16 dB and input_fingers_halved_nf at 5.02 dB, both
+at ss_hot). S11 improves
 under the fault, so only the noise row catches it. The halved devices put
 less capacitance on g and rf_out, which limit S11 after extraction, but the
 fault's own netlist was not broken down.
@@ -723,15 +739,31 @@ band for S11 and one at 915 MHz for each gain, which gives the schematic's
 worst figures exactly.
 
 signoff/lna.toml therefore runs op, pd, ac and noise on the extraction at the
-eleven corners and the 30 mismatch samples in CI. The wake bench takes 598 to
-629 s of transient per corner with KLU, about 110 core-minutes for the eleven
-corners, so it runs in signoff/lna_extracted.toml outside CI (31 min on 6
-cores with the faults, 2026-12-23). A longer step limit does not help within
-the plan's rule. At sf_hot on the schematic with the sequencer, the gain of
+eleven corners and the 30 mismatch samples in CI. The wake bench with the
+sequencer takes 711 to 777 s of transient per corner with KLU (signoff run of
+signoff/lna_extracted.toml, 2026-12-23), about 140 core-minutes for the
+eleven corners against the 120 of a 60 minute CI on 2 cores, so CI runs it
+at the two slowest corners and the full run stays outside CI. A longer step
+limit does not help within the plan's rule. At sf_hot on the schematic with the sequencer, the gain of
 the cycles around the slices' enable moved from a 20 ps run by up to 0.28 dB
 at the present 50 ps, 0.56 dB at 100 ps and 0.71 dB at 150 ps, against the
 0.1 dB allowed, although settle_ns moved by one RF cycle at most (147.67 ns
 at 20 and 50 ps, 148.77 ns at 100 and 150 ps).
+
+Most of the time goes into the supply nets. A 30 ns stretch of the wake run
+at tt (ngspice ``rusage all``, one run each on copies of the signoff run's
+folder) took 707 time points and 1969 Newton iterations, with 42.8 s in LU
+factorisation and 31.4 s in loading of 80.9 s. The vss and vdd nets hold
+about 38000 of the netlist's 54000 resistors, and their meshes account for
+most of the 359000 fill-in entries. With the pieces of vss merged the same
+stretch took 40.3 s, with those of vdd 70.1 s, and with both 17.8 s (fill-in
+51000). These copies were for the diagnosis only and measure nothing. The
+dense part of vss lies over the n-channel rows of the four slices (x 90 to
+135 um), where the Mn source columns were widened to close S11 and NF after
+extraction. A sparser vss was not tried, because fewer columns would raise
+the source resistance that those rows depend on. Other solver settings gave little: Gear
+integration 88.9 s, reltol 2e-3 77.0 s, and a 100 ps step limit (not
+allowed) 54.1 s.
 
 A clean-clone CI of 2026-12-23 (``taskset -c 0,1``, empty HOME, the commit
 that added these runs) took 25 min 7 s:

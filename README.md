@@ -33,7 +33,7 @@ On a fresh Debian machine with the tools of the chip image (Magic, Netgen, KLayo
 | `make charact` | the device tables of the LNA sizing (nfet_01v8 and pfet_01v8 per um against current density, every corner of signoff/lna.limits.toml) and the passives, junctions and switches per corner and crossing, in build/charact/ |
 | `make tests` | builds the device tables, then the project's own tests (tests/run), last line "N passed, N failed" |
 | `make check-layout` | the ring, pin-grid and centroid checks (lib/checks/) on every built catalogue cell, then the ring check on every ring that build/mag/lna.rings lists (the outer ring and each group's, with every MOS device inside a group ring of its type) and the pin-grid check on the LNA, with every pin at the cell's edge |
-| `make test` | `make`, the tests, the layout checks, then `signoff run` on signoff/primitives.toml and signoff/lna.toml, the parasitic report, and `signoff run` on signoff/lna_schematic.toml, printing the wall time of each stage (`stage NAME: N s`) |
+| `make test` | `make`, the tests, the layout checks, then `signoff run` on signoff/primitives.toml and signoff/lna.toml, the parasitic report, `signoff run` on signoff/lna_schematic.toml, and `signoff sim` of the wake bench of signoff/lna_extracted.toml at sf_hot and ff_hot, printing the wall time of each stage (`stage NAME: N s`) |
 | `make signoff-extracted` | `signoff run signoff/lna_extracted.toml`: every row of the LNA on the "rc" extraction of its layout at the eleven corners, the wake bench among them, and the spec faults on the extraction, which takes longer than CI allows |
 
 The cells are listed in catalogue/primitives.tcl, one entry per cell with its generator and parameters. Each parameter dict is checked before anything is drawn, and a bad key stops the build with a message that names it. Widths and lengths must lie within the kit's model bins, and no cell may exceed 1000 um on a side (the Parameter bounds section of Primitive library).
@@ -54,7 +54,7 @@ The cells of the catalogue, their extracted figures and the resistor and MiM val
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and the LNA's configurations. The LNA has three, all of the locked signoff/lna.limits.toml. signoff/lna.toml (name lna-layout) holds the built layout to DRC, LVS with device sizes, its "rc" extraction, its LEF and the rebuilt views, measures every row but wake on that extraction at the eleven corners, and plants the two LVS faults as patches of blocks/lna/layout.tcl. signoff/lna_schematic.toml (lna-schematic) holds the schematic (views/spice/lna.spice) to the rows through the op, pd, ac, noise and wake benches (benches/op.sp, pd.sp, ac.sp, noise.sp, and wake.sp with its settling script benches/settle.py), and plants the spec faults as patches of blocks/lna/lna.sizing (tests/faults/). signoff/lna_extracted.toml (lna-extracted) adds the wake bench and the spec faults on the extraction. One wake run on the extraction takes about ten minutes, so it runs outside CI (`make signoff-extracted`), and its figures are in doc/lna.rst and signoff/pending. The LNA decks but noise set `.option klu`, which solves the extracted netlist several times faster than Sparse with the same figures; ngspice 45 does not run .noise under KLU. The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
+The project needs the `signoff` command, which runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF check, the rebuilt-view comparison and the benches of signoff/primitives.toml and the LNA's configurations. The LNA has three, all of the locked signoff/lna.limits.toml. signoff/lna.toml (name lna-layout) holds the built layout to DRC, LVS with device sizes, its "rc" extraction, its LEF and the rebuilt views, measures every row but wake on that extraction at the eleven corners, and plants the two LVS faults as patches of blocks/lna/layout.tcl. signoff/lna_schematic.toml (lna-schematic) holds the schematic (views/spice/lna.spice) to the rows through the op, pd, ac, noise and wake benches (benches/op.sp, pd.sp, ac.sp, noise.sp, and wake.sp with its settling script benches/settle.py), and plants the spec faults as patches of blocks/lna/lna.sizing (tests/faults/). signoff/lna_extracted.toml (lna-extracted) adds the wake bench and the spec faults on the extraction. One wake run on the extraction takes about 12 minutes, so the eleven corners run outside CI (`make signoff-extracted`), and CI runs the two slowest with `signoff sim`, which fails when the row misses; the figures are in doc/lna.rst and signoff/pending. The LNA decks but noise set `.option klu`, which solves the extracted netlist several times faster than Sparse with the same figures; ngspice 45 does not run .noise under KLU. The schematic with the layout's wiring allowance is run apart from signoff by `make allowance`, whose configuration blocks/lna/allowance.toml adds the corner crossings. The LNA is described in doc/lna.rst. Signoff's last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` fails `make test`.
 
 The limits and the pending list are locked. signoff/*.limits.toml are copies of the locked files, refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
