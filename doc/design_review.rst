@@ -408,8 +408,8 @@ R35 was found while the sizing was re-centred against them.
        wake run with the sequencer took 711 to 777 s. LU factorisation of
        the vss and vdd meshes takes most of it. CI runs the wake bench at the
        two slowest corners. The ac bench was cut to the ten points that give
-       its worst figures. A clean-clone CI on 2 cores took 25 min 7 s with
-       these rows and without the wake stage (2026-12-23).
+       its worst figures. A clean-clone CI on 2 cores took 43 min 9 s with
+       these rows and the wake stage at two corners (2026-12-23).
    * - R26
      - The allowance left out the couplings inside the arrays and the MiM
        plates. Each off LG switch finger couples about 0.3 fF from rf_out to

@@ -748,7 +748,10 @@ limit does not help within the plan's rule. At sf_hot on the schematic with the 
 the cycles around the slices' enable moved from a 20 ps run by up to 0.28 dB
 at the present 50 ps, 0.56 dB at 100 ps and 0.71 dB at 150 ps, against the
 0.1 dB allowed, although settle_ns moved by one RF cycle at most (147.67 ns
-at 20 and 50 ps, 148.77 ns at 100 and 150 ps).
+at 20 and 50 ps, 148.77 ns at 100 and 150 ps). On the extraction at sf_hot a
+20 ps run (a copy of the signoff run's deck, 1671 s of transient, once
+outside CI) settled at 168.44 ns against 169.53 ns at 50 ps. The cycle gains
+differed by up to 0.47 dB at the enable and by at most 0.034 dB after 150 ns.
 
 Most of the time goes into the supply nets. A 30 ns stretch of the wake run
 at tt (ngspice ``rusage all``, one run each on copies of the signoff run's
@@ -766,19 +769,24 @@ integration 88.9 s, reltol 2e-3 77.0 s, and a 100 ps step limit (not
 allowed) 54.1 s.
 
 A clean-clone CI of 2026-12-23 (``taskset -c 0,1``, empty HOME, the commit
-that added these runs) took 25 min 7 s:
+that added the wake stage) took 43 min 9 s:
 
 ======================  ========
 Stage                   Time (s)
 ======================  ========
-build                   7
-tests                   394
-check-layout            16
-signoff-primitives      175
-signoff-lna             872
+build                   21
+tests                   523
+check-layout            19
+signoff-primitives      196
+signoff-lna             1046
 parasitics              1
-signoff-lna-schematic   42
+signoff-lna-schematic   46
+wake-extracted          737
 ======================  ========
+
+The wake stage's two runs took 689 s (sf_hot) and 699 s (ff_hot) of
+transient side by side. The CI of the commit that added the extracted rows
+took 25 min 7 s without that stage.
 
 The tests and the primitives were made faster first. The device tables come
 from one ngspice run per corner (44 s against 247 s), the pair bench ends its
