@@ -55,6 +55,7 @@ figure() {
 near_absolute() {
     awk -v value="$1" -v hand="$2" -v tolerance="$3" -v name="$4" 'BEGIN {
         if (value ~ /^!/) print name ": " value
+        else if (value !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) print name ": not a number: " value
         else if (!(value - hand <= tolerance && hand - value <= tolerance)) print name " " value ", not " hand
     }'
 }

@@ -13,6 +13,16 @@ fail() { echo "FAIL lna_wake.$1: $2"; }
 
 source "$root/tests/lib/ngspice.sh"
 
+# TOLERANCE HELPER
+# just inside and just past the tolerance on both sides, then inputs that are no number
+why=""
+[[ -z $(near_absolute 100.9 100 1 x) && -z $(near_absolute 99.1 100 1 x) ]] || why="a value inside the tolerance was refused"
+[[ -n $(near_absolute 101.1 100 1 x) && -n $(near_absolute 98.9 100 1 x) ]] || why="${why:+$why, }a value past the tolerance was taken"
+for garbled in "" abc "1.0.0" "!no figure"; do
+    [[ -n $(near_absolute "$garbled" 0 1 x) ]] || why="${why:+$why, }\"$garbled\" was taken as a number"
+done
+[[ -z $why ]] && pass near_absolute || fail near_absolute "$why"
+
 # PREREQUISITES
 if ! command -v python3 >/dev/null || [[ ! -s $settle ]]; then
     for name in rise fall rise_ramp fall_ramp again_big_first again_small_first end_low_in end_high_in \
