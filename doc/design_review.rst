@@ -246,10 +246,11 @@ R35 was found while the sizing was re-centred against them.
        after extraction in signoff/lna.toml (run of 2026-12-23): HG current
        3.683 mA at ff_hot against 3.661 mA on the schematic, gain 18.21 dB at
        ff_hot against 19.68 dB. At ss_cold and fs_cold the extracted current
-       is 12 to 16 % under the schematic's (3.115 and 2.993 mA), which is not
-       traced yet. The parasitic report (``make parasitics``) puts 11.6 ohm
-       in each sp feed, all but 0.21 ohm of it in the contacts of Mp's source
-       strips.
+       is 12 to 16 % under the schematic's (3.115 and 2.993 mA): bias_on sits
+       under the vdd pin by the extracted supply drop, the ibias pass switch
+       nears threshold, and the bench's mirror passes less than 20 uA. The
+       parasitic report (``make parasitics``) puts 11.6 ohm in each sp feed,
+       all but 0.21 ohm of it in the contacts of Mp's source strips.
    * - R15
      - Gate feed. In one row of 120 fingers the gate bus is a single
        0.32 um met2 strap about 250 um long. Its extracted resistance from

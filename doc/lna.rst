@@ -51,12 +51,18 @@ are written with suffixes.
 Bias
 ----
 
-The block takes 20 uA at ibias. An nfet mirror sinks the branch currents:
-the header replica (a copy of Sh over a copy of Mp, with the diode connection
-taken below the Mp copy, so the copy of Sh sits at the core's VSD), the pb
-generator and the vcas stack. The slice current is the replica current times
-the replica ratio (32). bias_en low opens the ibias path, pulls the mirror
-gate to vss and every header gate to vdd, so power-down leaves only leakage.
+The block takes 20 uA at ibias, except at two corners after extraction. At
+ss_cold and fs_cold the ibias pass switch, one 2/0.15 nfet finger with its
+gate on bias_on, sits near its threshold and would need the pin above vdd to
+pass 20 uA. A source on a 1.8 V supply, such as the benches' mirror, then
+delivers less, and the HG current falls to 3.115 mA (ss_cold) and 2.993 mA
+(fs_cold), the figures of the After extraction table. An nfet mirror sinks the
+branch currents: the header replica (a copy of Sh over a copy of Mp, with the
+diode connection taken below the Mp copy, so the copy of Sh sits at the core's
+VSD), the pb generator and the vcas stack. The slice current is the replica
+current times the replica ratio (32). bias_en low opens the ibias path, pulls
+the mirror gate to vss and every header gate to vdd, so power-down leaves only
+leakage.
 
 Modes
 -----
@@ -86,14 +92,21 @@ rf_in           input      met3, left    RF input, 50 ohm source, DC-blocked by
                                          Cin
 rf_out          output     met4, top     RF output, 100 fF load, 0.7 to 0.87 V
                                          DC when on
-ibias           input      met4, bottom  20 uA reference current
+ibias           input      met4, bottom  20 uA reference current; after
+                                         extraction a source on 1.8 V delivers
+                                         less at ss_cold and fs_cold (Bias)
 bias_en         input      met4, bottom  1.8 V logic, high enables the bias
 slice_en[2:0]   input      met4, bottom  1.8 V logic, high enables slice k
 lg[1:0]         input      met4, bottom  1.8 V logic, lg[1] switches RF_LG1,
                                          lg[0] RF_LG2
-vdd             supply     met4, top     1.8 V
+vdd             supply     met4, top     1.8 V; the rows hold at 1.8 V only
 vss             supply     met4, bottom  ground, substrate
 ==============  =========  ============  ======================================
+
+The rows of the specification hold at 1.8 V only. At 1.62 V the crossings
+run ff at 85 C alone, which passes; at 1.62 V at ss, -40 C the ibias pass
+switch starves the bias (Bias), and on the extraction the HG current falls
+and S11 and NF fail.
 
 Every pin is centred on the sky130hd track of its layer within one track of
 the cell's edge, which ``make check-layout`` proves.
@@ -435,8 +448,15 @@ tests/sh/lna_wake_cosim.sh runs the bench at tt on the schematic through both
 routes: settle_ns is 130.19 ns both ways, and the sequencer's latency from
 wake to slice_en0 93.80 ns. libvvp runs one simulation per process, so the
 Icarus run takes the transient alone with the Verilator run's .ac gain as its
-target. Icarus holds an input at x until it first changes, so the bench pulses
-wake and mode once inside the reset.
+target. On the VPI route an input is unknown to the model until it first
+changes, so the bench pulses wake and mode once inside the reset.
+
+The RTL is Verilog-2005, and the Makefile and tests/sh/sequencer.sh compile
+it with ``iverilog -g2005``. Compiled as SystemVerilog (``-g2012``), a mode
+held from time zero by a declaration initializer (``reg [1:0] mode = 0;``)
+never starts the mode table's ``always @*``, so ready, slice_en and lg stay
+unknown until mode first changes. A mode from a continuous assignment or a
+constant port connection works either way.
 
 On the schematic with the sequencer (``signoff sim signoff/lna_schematic.toml
 wake``, 2026-12-23) the row holds at every corner, and the sequencer's latency
@@ -605,7 +625,10 @@ Every binding row holds at every corner. S11 keeps 0.59 dB and NF 0.09 dB
 from its limit, against the 1 dB and 0.3 dB that the plan's budget held for
 the layout. At ss_cold and fs_cold the extracted HG current is 12 to 16 %
 under the schematic's, which moves the LG current ratios past their stretch
-rows there. We have not traced it.
+rows there. The cause is the ibias pass switch (Bias): its gate, bias_on,
+sits under the vdd pin by the drop of the extracted supply feed at the HG
+current, which leaves the switch near threshold at those two corners, and the
+bench's mirror passes less than 20 uA.
 
 The wake bench runs on the extraction in signoff/lna_extracted.toml (run of
 2026-12-23), with the enables as ideal steps at the sequencer's latest timing:

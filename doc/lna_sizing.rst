@@ -767,7 +767,10 @@ of at least 0.275 V. The pb sink leaves saturation at ss and sf -40 C (margin
 -0.010 and -0.018 V, pb at 0.13 V), so the pb generator carries about 52
 instead of 60 uA there, which the core does not see. A fixed pb of 0.30 V
 failed there: the core margin went to -0.049 V and the tracking to -7.8 % at
-sf -40 C.
+sf -40 C. These figures are of the study's first sizes, not of the committed
+sizing, which fails at 1.62 V at ss, -40 C: there the ibias pass switch
+starves the bias, and on the extraction the HG current falls and S11 and NF
+miss their rows (LNA, sections Bias and Ports).
 
 Open points
 -----------
