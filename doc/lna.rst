@@ -811,6 +811,19 @@ The wake stage's two runs took 689 s (sf_hot) and 699 s (ff_hot) of
 transient side by side. The CI of the commit that added the extracted rows
 took 25 min 7 s without that stage.
 
+The machine of 2026-12-24 was slower. A clean-clone CI of the documents'
+commit of that day, set up the same way, took 81 min 42 s and failed: build
+27 s, tests 817 s, check-layout 35 s, signoff-primitives 305 s, signoff-lna
+1786 s, parasitics 2 s, signoff-lna-schematic 89 s, and wake-extracted 1840 s,
+where sf_hot settled at 169.53 ns (1046 s of transient) and ff_hot was stopped
+at the bench's time-out of 30 minutes. Copies of the two runs' folders, run
+side by side on one core each with nothing else running, took 1353 s (sf_hot)
+and 1713 s (ff_hot) of transient for 6330 and 6331 time points and about 18100
+Newton iterations each. The bench and the layout were unchanged since the runs
+of 2026-12-23, so the longer times are the machine's. The wake bench's
+time-out in signoff/lna_extracted.toml is now 60 minutes; on such a machine CI
+takes more than 60 minutes.
+
 The tests and the primitives were made faster first. The device tables come
 from one ngspice run per corner (44 s against 247 s), the pair bench ends its
 sweep past both crossings (8 s a run against 16 s), and tests/run runs two
